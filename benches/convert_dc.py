@@ -1,0 +1,41 @@
+"""Trim search, then eight DC conversions across full scale on the whole converter."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dsar import spice  # noqa: E402
+from dsar.converter import LSB, conversions  # noqa: E402
+from dsar.measure import code_error  # noqa: E402
+from dsar.trim import search  # noqa: E402
+
+# two points sit a few LSB from the quarter-scale (-0.6 V) and midscale (0 V) transitions
+INPUTS = [-1.12, -0.85, -0.6 + 2.6 * LSB, -0.31, 0.0 + 1.4 * LSB, 0.37, 0.74, 1.13]
+
+
+def main():
+    env = spice.environment()
+    trim = search(env)
+    print(f"trim code {trim['code']}, offset before {trim['before'] * 1e3:.2f} mV, "
+          f"after {trim['after'] * 1e3:.2f} mV")
+
+    waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"]),
+                      spice.CONVERTER_SAVES, len(INPUTS) * 500)
+    records = conversions(waves, env["vdd"])
+    if len(records) != len(INPUTS):
+        raise SystemExit(f"{len(records)} conversions read, {len(INPUTS)} expected")
+    for number, record in enumerate(records, 1):
+        print(f"conversion {number}: input {record['vin']:+.5f} V, code {record['code']}, "
+              f"last bit {record['last_bit_ns']:.1f} ns, {record['strobes']} strobes")
+
+    worst, gain, offset = code_error([r["vin"] for r in records], [r["code"] for r in records], LSB)
+    print(f"code_error_lsb = {abs(worst):.3f}")
+    print(f"last_bit_ns = {max(r['last_bit_ns'] for r in records):.2f}")
+    print(f"full_scale_v = {1.2 / gain:.4f}")
+    print(f"fit_offset_lsb = {offset - 512:.2f}")
+    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(records):.1f}")
+
+
+if __name__ == "__main__":
+    main()

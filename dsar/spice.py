@@ -1,0 +1,121 @@
+"""Decks for the project's command benches, run through ngspice in batch mode."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import rawfile
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner, header and netlist that signoff hands a command bench."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vref": float(os.environ.get("SIGNOFF_VREF", "1.2")),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def supplies():
+    """Reference, supply and sample clock as the bench conditions give them."""
+    return """
+vsupply vddsrc 0 {vdd}
+rsupply vddsrc vdd 1
+vrefsrc vrefext 0 {vref}
+rref vrefext vrefbond 10
+lref vrefbond vref 1n
+vclks clksext 0 pulse({vdd} 0 250n 0.2n 0.2n 249.8n 500n)
+rclks clksext clks 50
+"""
+
+
+def trim_pins(code):
+    """Static trim code behind 1 kohm on each pin."""
+    lines = [f"vtrim{bit} trimsrc{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrtrim{bit} trimsrc{bit} trim{bit} 1k"
+             for bit in range(5)]
+    return "\n".join(lines) + "\n"
+
+
+def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
+    """PWL points holding one level per clks period, changing early in the tracking phase."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], 1):
+        at = start + index * period + first_change
+        points.append((at, levels[index - 1]))
+        points.append((at + edge, level))
+    return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
+
+
+def run(env, name, body, saves, stop_ns, step_ns=0.1):
+    """Write and run one deck in the bench folder; return its waveforms."""
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    deck.write_text(
+        f"{name}\n"
+        f".include \"{env['header']}\"\n"
+        f".include \"{env['netlist']}\"\n"
+        f".include \"{ROOT / 'blocks' / 'sar_adc.spice'}\"\n"
+        f"{body}\n"
+        f".save {' '.join(saves)}\n"
+        f".tran {step_ns}n {stop_ns}n\n"
+        ".control\nset num_threads=1\nrun\nrusage totalcputime\n"
+        f"write {raw.name}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Transient op failed", r"timestep too small"):
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}', see {log}")
+    if not raw.exists():
+        raise SimulationError(f"{name}: no waveform written, see {log}")
+    cpu = re.search(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", text)
+    waves = rawfile.read(raw)
+    waves["_cpu_s"] = float(cpu.group(1)) if cpu else float("nan")
+    return waves
+
+
+CONVERTER_SAVES = [
+    "v(vinpext)", "v(vinnext)", "v(clks)", "v(vref)", "v(drdy)",
+    *[f"v(d{bit})" for bit in range(10)],
+    "v(xadc.topp)", "v(xadc.topn)", "v(xadc.cmp)", "v(xadc.clkr)", "v(xadc.done)", "v(xadc.eoc)",
+    "v(xadc.dp7)", "v(xadc.dn7)", "v(xadc.xcore.clkc)", "v(xadc.xcore.xclk.busy)",
+    "v(xadc.xcore.xclk.u1)", "v(xadc.xcore.xclk.u2)", "v(xadc.xcore.xclk.u10)",
+    "i(vsupply)", "i(vrefsrc)",
+]
+DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]
+
+
+def converter_body(inputs, trim, common_mode=0.6):
+    """Whole converter with one differential input level per clks period."""
+    vinp = [common_mode + x / 2 for x in inputs]
+    vinn = [common_mode - x / 2 for x in inputs]
+    loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))
+    return (supplies() + trim_pins(trim)
+            + f"vinpsrc vinpext 0 pwl({staircase(vinp)})\n"
+            + f"vinnsrc vinnext 0 pwl({staircase(vinn)})\n"
+            + "rinp vinpext vinp 500\nrinn vinnext vinn 500\n"
+            + "xadc vdd 0 vref vinp vinn clks trim0 trim1 trim2 trim3 trim4 "
+            + "d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy sar_adc\n"
+            + loads + "\ncdrdy drdy 0 10f\n")

@@ -1,0 +1,158 @@
+"""Comparator threshold from bench ramps through the sampling switches, and the trim search."""
+
+import numpy as np
+
+from . import rawfile, spice
+from .measure import MeasureError, crossings, sample
+
+# bits grounded on both sides to move the top-plate common mode down before the strobe
+COMMON_MODE_BITS = {0.6: [], 0.3: [7], 0.075: [7, 6, 5], 0.01: [7, 6, 5, 4, 3, 2]}
+STROBE_DELAY_NS = 20.0
+PERIOD = 500e-9
+
+
+def ramp_body(env, cycles):
+    """Deck body for a list of cycles, each (differential input in V, trim code, common mode)."""
+    vdd = env["vdd"]
+    inputs = [cycle[0] for cycle in cycles]
+    codes = [cycle[1] for cycle in cycles]
+    modes = [cycle[2] for cycle in cycles]
+    lines = [spice.supplies()]
+
+    # inputs about 0.6 V behind 500 ohm
+    lines.append(f"vinpsrc vinpext 0 pwl({spice.staircase([0.6 + x / 2 for x in inputs])})")
+    lines.append(f"vinnsrc vinnext 0 pwl({spice.staircase([0.6 - x / 2 for x in inputs])})")
+    lines.append("rinp vinpext vinp 500\nrinn vinnext vinn 500")
+
+    # trim code per cycle, changed during tracking
+    for bit in range(5):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        lines.append(f"vtrim{bit} trimsrc{bit} 0 pwl({spice.staircase(levels)})")
+        lines.append(f"rtrim{bit} trimsrc{bit} trim{bit} 1k")
+
+    # eoc from the bench: the MSB strobe at 0.6 V comes at the normal time, the others after
+    # the common mode has been moved; eoc rises again after the first decision to stop the chain
+    eoc_points = []
+    for index, mode in enumerate(modes):
+        fall = index * PERIOD + 250e-9
+        release = index * PERIOD + 5e-9 if mode == 0.6 else fall + STROBE_DELAY_NS * 1e-9
+        eoc_points += [(index * PERIOD, vdd), (release, vdd), (release + 0.2e-9, 0.0),
+                       (fall + 26e-9, 0.0), (fall + 26.2e-9, vdd)]
+    lines.append("veoc eocsrc 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in eoc_points) + ")")
+    lines.append("reoc eocsrc eoc 200")
+
+    # bottom plates grounded on both sides after sampling to set the common mode
+    for bit in range(9):
+        points = [(0.0, 0.0)]
+        for index, mode in enumerate(modes):
+            if bit in COMMON_MODE_BITS[mode]:
+                fall = index * PERIOD + 250e-9
+                points += [(fall + 1e-9, 0.0), (fall + 1.2e-9, vdd), (fall + 240e-9, vdd), (fall + 240.2e-9, 0.0)]
+        lines.append("vdrive%d drive%d 0 pwl(%s)" % (bit, bit, " ".join(f"{t:.6e} {v:.4f}" for t, v in points)))
+        lines.append(f"rdp{bit} drive{bit} dp{bit} 200\nrdn{bit} drive{bit} dn{bit} 200")
+    lines.append("vrstlow rstlow 0 0")
+
+    lines.append("""
+xswp vinp topp clks vdd 0 bootstrap_switch
+xswn vinn topn clks vdd 0 bootstrap_switch
+xdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac
+xdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac
+xdrvp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
+xdrvn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
+xcore vdd 0 vref clks topp topn trim0 trim1 trim2 trim3 trim4
++ rstlow rstlow rstlow rstlow rstlow rstlow rstlow rstlow rstlow eoc cmp clkr done sar_core
+xdecap vref 0 vref_decap
+ccmp cmp 0 20f
+cclkr clkr 0 40f
+cdone done 0 4f
+""")
+    return "\n".join(lines)
+
+
+SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)", "v(xcore.clkc)"]
+
+
+def decisions(env, name, cycles):
+    """Run the cycles; return the first decision of each and the common mode it was taken at."""
+    waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9)
+    vdd = env["vdd"]
+    time = waves["time"]
+    clks = rawfile.signal(waves, "clks")
+    falls = crossings(time, clks, vdd / 2, -1)
+    clkr = crossings(time, rawfile.signal(waves, "clkr"), vdd / 2, +1)
+    results = []
+    for index in range(len(cycles)):
+        fall = [f for f in falls if index * PERIOD < f < (index + 1) * PERIOD]
+        if len(fall) != 1:
+            raise MeasureError(f"{name}: cycle {index} has no single sampling edge")
+        first = clkr[(clkr > fall[0]) & (clkr < fall[0] + 40e-9)]
+        if first.size == 0:
+            raise MeasureError(f"{name}: cycle {index}: the comparator never decided")
+        decision = sample(time, rawfile.signal(waves, "cmp"), first[0] + 0.1e-9)[0] > vdd / 2
+        strobe = first[0] - 1e-9
+        mode = 0.5 * (sample(time, rawfile.signal(waves, "topp"), strobe)[0]
+                      + sample(time, rawfile.signal(waves, "topn"), strobe)[0])
+        results.append((bool(decision), float(mode)))
+    return results, waves["_cpu_s"]
+
+
+def threshold(inputs, decided):
+    """Input where the decision flips from 0 to 1 along a rising ramp; counts, so a stray flip costs one step."""
+    inputs = np.asarray(inputs, dtype=float)
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("ramp must rise")
+    ones = int(np.sum(decided))
+    if ones == 0 or ones == len(inputs):
+        raise MeasureError(f"threshold outside the ramp {inputs[0] * 1e3:.2f} to {inputs[-1] * 1e3:.2f} mV")
+    zeros = len(inputs) - ones
+    return 0.5 * (inputs[zeros - 1] + inputs[zeros])
+
+
+def ramp(centre, span, steps):
+    return list(np.linspace(centre - span / 2, centre + span / 2, steps))
+
+
+CENTRE = 16
+
+
+def ramps(env, name, plan):
+    """plan: list of (code, mode, inputs); one deck runs them all, one ramp after another."""
+    cycles = [(x, code, mode) for code, mode, inputs in plan for x in inputs]
+    results, cpu = decisions(env, name, cycles)
+    found, index = [], 0
+    for code, mode, inputs in plan:
+        chunk = results[index:index + len(inputs)]
+        index += len(inputs)
+        found.append((threshold(inputs, [c[0] for c in chunk]), sum(c[1] for c in chunk) / len(chunk)))
+    return found, cpu
+
+
+def search(env):
+    """Pick the trim code from bench ramps; returns the figures of one sample."""
+    high = CENTRE + 8
+
+    # coarse, then fine, ramps at the centre code and eight codes above it give the offset and the step
+    found, _ = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.076, 14)),
+                                          (high, 0.6, ramp(0.0, 0.076, 14))])
+    found, _ = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(found[0][0], 0.008, 12)),
+                                        (high, 0.6, ramp(found[1][0], 0.008, 12))])
+    before = found[0][0]
+    step = (found[1][0] - before) / (high - CENTRE)
+    if abs(step) < 0.5e-3:
+        raise SystemExit(f"trim step {step * 1e3:.2f} mV per code is too small to search")
+    guess = min(31, max(0, round(CENTRE - before / step)))
+
+    # the codes around the guess, finely; keep the one nearest zero
+    codes = sorted({max(0, min(31, guess + k)) for k in (-1, 0, 1)})
+    plan = [(code, 0.6, ramp(before + step * (code - CENTRE), 0.003, 10)) for code in codes]
+    found, _ = ramps(env, "trim_pick", plan)
+    after_by_code = {code: found[k][0] for k, code in enumerate(codes)}
+    code = min(after_by_code, key=lambda c: abs(after_by_code[c]))
+
+    # the chosen code at the lower common modes of later decisions
+    modes = list(COMMON_MODE_BITS)[1:]
+    found, _ = ramps(env, "trim_modes", [(code, mode, ramp(after_by_code[code], 0.010, 12)) for mode in modes])
+    return {
+        "code": code, "step": step, "before": before, "after": after_by_code[code],
+        "modes": [(mode, found[k][0], found[k][1]) for k, mode in enumerate(modes)],
+    }

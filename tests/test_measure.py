@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from dsar.measure import (MeasureError, code_error, code_from_levels, crossings,
+                          sample, settling_residual, sndr_db)
+
+LSB = 2.4 / 1024
+
+
+def ideal_codes(vin):
+    return np.floor(vin / LSB + 512)
+
+
+def test_code_error_of_ideal_line_is_zero():
+    vin = np.array([-0.9, -0.3, 0.3, 0.9]) + LSB / 2
+    worst, gain, _ = code_error(vin, ideal_codes(vin) + 0.5, LSB)
+    assert abs(worst) < 1e-9
+    assert gain == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bump, expected", [(2.0, -0.8), (-2.0, 0.8)])
+def test_code_error_known_residuals(bump, expected):
+    # inputs at -3, -1, 1, 3 LSB steps of 100, first code bumped: residuals 0.6, -0.8, -0.2, 0.4 times bump/2
+    vin = np.array([-300, -100, 100, 300]) * LSB
+    codes = vin / LSB + 512
+    codes[0] += bump
+    worst, _, _ = code_error(vin, codes, LSB)
+    assert worst == pytest.approx(expected, abs=1e-9)
+
+
+def test_code_error_order_does_not_matter():
+    vin = np.array([-300, -100, 100, 300]) * LSB
+    codes = vin / LSB + 512 + np.array([0.0, 1.5, -0.5, 0.0])
+    forward = code_error(vin, codes, LSB)[0]
+    backward = code_error(vin[::-1], codes[::-1], LSB)[0]
+    assert forward == pytest.approx(backward)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, -1.0, 0.0])
+def test_code_error_rejects_wrong_gain(scale):
+    vin = np.array([-0.9, -0.3, 0.3, 0.9])
+    codes = 512 + scale * vin / LSB
+    with pytest.raises(MeasureError):
+        code_error(vin, codes, LSB)
+
+
+def test_code_error_needs_inputs():
+    with pytest.raises(MeasureError):
+        code_error([0.1, 0.2], [1, 2], LSB)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_residual_picks_worst_either_order(order):
+    strobe = np.array([1.0, 0.5, 0.25, 0.125]) + np.array([0.2, -0.7, 0.1, 0.05]) * LSB
+    settled = np.array([1.0, 0.5, 0.25, 0.125])
+    worst, index = settling_residual(strobe[::order], settled[::order], LSB)
+    assert worst == pytest.approx(-0.7)
+    assert index == (1 if order == 1 else 2)
+
+
+def test_settling_residual_sign_follows_strobe():
+    worst, _ = settling_residual([0.5 - 0.3 * LSB], [0.5], LSB)
+    assert worst == pytest.approx(-0.3)
+    worst, _ = settling_residual([0.5 + 0.3 * LSB], [0.5], LSB)
+    assert worst == pytest.approx(0.3)
+
+
+def test_settling_residual_rejects_mismatched_lists():
+    with pytest.raises(MeasureError):
+        settling_residual([1.0, 2.0], [1.0], LSB)
+    with pytest.raises(MeasureError):
+        settling_residual([], [], LSB)
+
+
+@pytest.mark.parametrize("target", [40.0, 55.0, 62.0])
+def test_sndr_of_synthetic_sine(target):
+    count, cycles = 4096, 1001
+    amplitude = 400.0
+    rng = np.random.default_rng(7)
+    noise = rng.normal(size=count)
+    noise *= amplitude / np.sqrt(2) / 10 ** (target / 20) / noise.std()
+    codes = 512 + amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count) + noise
+    assert sndr_db(codes, cycles) == pytest.approx(target, abs=0.3)
+
+
+def test_sndr_counts_distortion():
+    count, cycles = 4096, 1001
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    codes = 400 * np.sin(phase) + 4 * np.sin(3 * phase)
+    assert sndr_db(codes, cycles) == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        sndr_db(np.zeros(8), 1)
+    with pytest.raises(MeasureError):
+        sndr_db(np.sin(np.arange(64)), 40)
+
+
+def test_crossings_find_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+    assert crossings(time, value, 0.25, +1) == pytest.approx([1.25])
+    assert crossings(time, value, 0.25, -1) == pytest.approx([2.75])
+
+
+def test_sample_outside_record_fails():
+    with pytest.raises(MeasureError):
+        sample([0, 1], [0, 1], 2.0)
+
+
+def test_code_from_levels():
+    vdd = 1.8
+    levels = [vdd, 0, 0, 0, 0, 0, 0, 0, 0, vdd]
+    assert code_from_levels(levels, vdd) == 513
+    assert code_from_levels(levels[::-1], vdd) == 513
+    assert code_from_levels([0, vdd] + [0] * 8, vdd) == 2
+    with pytest.raises(MeasureError):
+        code_from_levels([0.9] + [0] * 9, vdd)
