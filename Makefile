@@ -3,25 +3,29 @@ PYTHON ?= python3
 HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic cdac convert pytest signoff test clean
+.PHONY: all logic generated convert pytest signoff test clean
 
-all: logic cdac
+all: logic generated
 
 # SAR register, synthesised to kit cells and typed out as SPICE
 logic: build/sar_logic.spice
 
-build/sar_logic.v: rtl/sar_logic.sv scripts/synth_sar_logic.ys
+build/sar_logic.v: rtl/sar_logic.sv scripts/synth_sar_logic.tcl
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -s scripts/synth_sar_logic.ys -l build/sar_logic.yosys.log
+	TMPDIR=/tmp yosys -q -l build/sar_logic.yosys.log -c scripts/synth_sar_logic.tcl
 
 build/sar_logic.spice: build/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/sar_logic.v $(HD_SPICE) build/sar_logic.spice
 
-# the committed array must equal what its script types out
-cdac: scripts/gen_cdac.py blocks/cdac.spice
-	mkdir -p build
-	$(PYTHON) scripts/gen_cdac.py > build/cdac.spice
-	cmp build/cdac.spice blocks/cdac.spice
+# committed netlists that a script types out must equal what it types out now
+generated:
+	mkdir -p build/generated
+	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
+	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
+	$(PYTHON) scripts/gen_bootstrap_switch.py out=build/generated/bootstrap_switch.spice
+	for block in cdac comparator bootstrap_switch; do \
+	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
+	done
 
 convert: logic
 	signoff sim signoff/sar_adc.toml convert_main --corner tt

@@ -49,11 +49,11 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
-.tran 0.1n 2000n
+.tran 5n 2010n
 .control
 set num_threads=1
 run
-rusage totalcputime
+rusage all
 write convert_main.raw
 .endc
 .end

@@ -19,7 +19,8 @@ def cpu_seconds(folder):
     log = folder / "run.log"
     if not log.exists():
         return None
-    match = re.search(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
+    # ngspice runs on one thread here, so its elapsed time stands for its CPU time
+    match = re.search(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
     return float(match.group(1)) if match else None
 
 
@@ -64,9 +65,9 @@ def main():
 
     cpu = cpu_seconds(folder)
     if cpu is not None:
-        print(f"cpu_s_per_conversion = {cpu / len(records):.1f}")
+        print(f"sim_s_per_conversion = {cpu / len(records):.1f}")
     else:
-        print("note: run.log has no CPU time, so cpu_s_per_conversion is not printed")
+        print("note: run.log has no CPU time, so sim_s_per_conversion is not printed")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
-* Dynamic comparator, PMOS-input integrating preamplifier, capacitive offset trim
+* Dynamic comparator, PMOS-input integrating preamplifier, capacitive offset trim, typed out by scripts/gen_comparator.py
 .subckt comparator clk clks inp inn trim0 trim1 trim2 trim3 trim4 outp outn vref vdd vss
 
 * delayed sampling clock
 * The trim plates must not move until the sampling switches are fully off, and the
 * first strobe must wait for the trim, so clks is delayed here by long-channel inverters.
-xchain0n clks_d1 clks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.2 ns a stage at tt, delay_inv.csv
+xchain0n clks_d1 clks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.18 ns a stage at tt, delay_inv.csv
 xchain0p clks_d1 clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xchain1n clks_d2 clks_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchain1p clks_d2 clks_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,30 +167,32 @@ xcn_fixed inn plate_fixed sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47
 * strobe, held off until the trim has settled
 xclkinvn clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclkinvp clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstrobena strobe clk_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives latch tail and strobe_bar
-xstrobenb strobe clks_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstrobepa strobe_mid clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstrobepb strobe clks_late strobe_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstrobeinvn strobe_bar strobe vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives preamp tail and resets, about 15 fF
-xstrobeinvp strobe_bar strobe vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xstrobena strobe clk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ near-minimum drivers to save clock energy
+xstrobenb strobe clks_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstrobepa strobe_mid clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobepb strobe clks_late strobe_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobeinvn strobe_bar strobe vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ preamp tail and resets, about 6 fF
+xstrobeinvp strobe_bar strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xstrobelaten strobe_late strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the latch tail off while the integrating nodes leave ground
+xstrobelatep strobe_late strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * preamplifier
-xtail tail strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ limits pair current so gm/ID stays near 6 at cm 0.6 V
-xinp intp inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ gm/ID 5 to 8, gmid_pfet.csv, area for offset
+xtail tail strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long narrow tail sets the current, noise against decision time
+xinp intp inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ moderate inversion, gmid_pfet.csv, area for offset
 xinn intn inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrstp intp strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears 15 fF in 0.2 ns
+xrstp intp strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the integrating node within the reset
 xrstn intn strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire_intp intp vss 2f  $ 20 um met1 at 0.1 fF/um
 cwire_intn intn vss 2f
 
 * latch
-xpup latp intp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds latch high in reset
+xpup latp intp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ must hold the latch up until the preamp has integrated
 xpun latn intn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxnp latp latn latch_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration tau near 40 ps
 xxnn latn latp latch_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xltail latch_tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltail latch_tail strobe_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weaker than the pull-ups, so the latch waits for the preamp
 cwire_latp latp vss 1f  $ 10 um met1
 cwire_latn latn vss 1f
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -61,7 +62,7 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
     return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
 
 
-def run(env, name, body, saves, stop_ns, step_ns=0.1):
+def run(env, name, body, saves, stop_ns, step_ns=5):
     """Write and run one deck in the bench folder; return its waveforms."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
@@ -77,9 +78,11 @@ def run(env, name, body, saves, stop_ns, step_ns=0.1):
         f"{body}\n"
         f".save {' '.join(saves)}\n"
         f".tran {step_ns}n {stop_ns}n\n"
-        ".control\nset num_threads=1\nrun\nrusage totalcputime\n"
+        ".control\nset num_threads=1\nrun\n"
         f"write {raw.name}\n.endc\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0:
@@ -90,9 +93,8 @@ def run(env, name, body, saves, stop_ns, step_ns=0.1):
             raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}', see {log}")
     if not raw.exists():
         raise SimulationError(f"{name}: no waveform written, see {log}")
-    cpu = re.search(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", text)
     waves = rawfile.read(raw)
-    waves["_cpu_s"] = float(cpu.group(1)) if cpu else float("nan")
+    waves["_cpu_s"] = cpu
     return waves
 
 

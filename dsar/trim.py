@@ -36,8 +36,9 @@ def ramp_body(env, cycles):
     for index, mode in enumerate(modes):
         fall = index * PERIOD + 250e-9
         release = index * PERIOD + 5e-9 if mode == 0.6 else fall + STROBE_DELAY_NS * 1e-9
+        stop = release + 4e-9 if mode != 0.6 else fall + 8e-9
         eoc_points += [(index * PERIOD, vdd), (release, vdd), (release + 0.2e-9, 0.0),
-                       (fall + 26e-9, 0.0), (fall + 26.2e-9, vdd)]
+                       (stop, 0.0), (stop + 0.2e-9, vdd)]
     lines.append("veoc eocsrc 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in eoc_points) + ")")
     lines.append("reoc eocsrc eoc 200")
 
@@ -88,12 +89,12 @@ def decisions(env, name, cycles):
         first = clkr[(clkr > fall[0]) & (clkr < fall[0] + 40e-9)]
         if first.size == 0:
             raise MeasureError(f"{name}: cycle {index}: the comparator never decided")
-        decision = sample(time, rawfile.signal(waves, "cmp"), first[0] + 0.1e-9)[0] > vdd / 2
+        decision = sample(time, rawfile.signal(waves, "cmp"), first[0] + 0.3e-9)[0] > vdd / 2
         strobe = first[0] - 1e-9
         mode = 0.5 * (sample(time, rawfile.signal(waves, "topp"), strobe)[0]
                       + sample(time, rawfile.signal(waves, "topn"), strobe)[0])
         results.append((bool(decision), float(mode)))
-    return results, waves["_cpu_s"]
+    return results
 
 
 def threshold(inputs, decided):
@@ -113,46 +114,40 @@ def ramp(centre, span, steps):
 
 
 CENTRE = 16
+# designed trim step, a capacitor ratio; the pick below is checked by a fine ramp at the chosen code
+TRIM_STEP = 1.6e-3
 
 
 def ramps(env, name, plan):
     """plan: list of (code, mode, inputs); one deck runs them all, one ramp after another."""
     cycles = [(x, code, mode) for code, mode, inputs in plan for x in inputs]
-    results, cpu = decisions(env, name, cycles)
+    results = decisions(env, name, cycles)
     found, index = [], 0
     for code, mode, inputs in plan:
         chunk = results[index:index + len(inputs)]
         index += len(inputs)
         found.append((threshold(inputs, [c[0] for c in chunk]), sum(c[1] for c in chunk) / len(chunk)))
-    return found, cpu
+    return found
 
 
 def search(env):
     """Pick the trim code from bench ramps; returns the figures of one sample."""
-    high = CENTRE + 8
+    coarse = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.072, 12))])[0][0]
+    before = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(coarse, 0.0084, 8))])[0][0]
+    code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
-    # coarse, then fine, ramps at the centre code and eight codes above it give the offset and the step
-    found, _ = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.076, 14)),
-                                          (high, 0.6, ramp(0.0, 0.076, 14))])
-    found, _ = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(found[0][0], 0.008, 12)),
-                                        (high, 0.6, ramp(found[1][0], 0.008, 12))])
-    before = found[0][0]
-    step = (found[1][0] - before) / (high - CENTRE)
-    if abs(step) < 0.5e-3:
-        raise SystemExit(f"trim step {step * 1e3:.2f} mV per code is too small to search")
-    guess = min(31, max(0, round(CENTRE - before / step)))
-
-    # the codes around the guess, finely; keep the one nearest zero
-    codes = sorted({max(0, min(31, guess + k)) for k in (-1, 0, 1)})
-    plan = [(code, 0.6, ramp(before + step * (code - CENTRE), 0.003, 10)) for code in codes]
-    found, _ = ramps(env, "trim_pick", plan)
-    after_by_code = {code: found[k][0] for k, code in enumerate(codes)}
-    code = min(after_by_code, key=lambda c: abs(after_by_code[c]))
-
-    # the chosen code at the lower common modes of later decisions
+    # the chosen code at the MSB's common mode, and at the lower ones of later decisions
     modes = list(COMMON_MODE_BITS)[1:]
-    found, _ = ramps(env, "trim_modes", [(code, mode, ramp(after_by_code[code], 0.010, 12)) for mode in modes])
+    for attempt in range(3):
+        predicted = before + TRIM_STEP * (code - CENTRE)
+        plan = [(code, 0.6, ramp(predicted, 0.0036, 10))]
+        plan += [(code, mode, ramp(predicted, 0.009, 6)) for mode in modes]
+        found = ramps(env, f"trim_check{attempt + 1}", plan)
+        after = found[0][0]
+        if abs(after) <= 0.6 * TRIM_STEP or not 0 < code < 31:
+            break
+        code += -1 if after > 0 else 1
     return {
-        "code": code, "step": step, "before": before, "after": after_by_code[code],
-        "modes": [(mode, found[k][0], found[k][1]) for k, mode in enumerate(modes)],
+        "code": code, "before": before, "after": after,
+        "modes": [(mode, found[k + 1][0], found[k + 1][1]) for k, mode in enumerate(modes)],
     }

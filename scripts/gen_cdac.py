@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Type out blocks/cdac.spice, the binary capacitor array of one DAC side."""
+"""Type out blocks/cdac.spice, the binary capacitor array of one DAC side, on stdout."""
 
 import argparse
+import sys
 from pathlib import Path
 
 UNIT_SIDE = 2.6  # um, w = l of every cap_mim_m3_1
@@ -93,9 +94,12 @@ def netlist():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent.parent / "blocks" / "cdac.spice")
+    parser.add_argument("--out", type=Path, help="write here instead of stdout")
     args = parser.parse_args()
-    args.out.write_text(netlist())
+    if args.out:
+        args.out.write_text(netlist())
+    else:
+        sys.stdout.write(netlist())
 
 
 if __name__ == "__main__":

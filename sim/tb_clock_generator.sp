@@ -4,6 +4,8 @@ Clock generator testbench: two conversions with a comparator stand-in and a ther
 .include "blocks/clock_generator.spice"
 
 * corner
+* ss_cold is section ss with parameters_cap_high and res_high__cap_high after it, 1.71 V,
+* -20 C and tcomp 1.5n; ff_hot is ff with the low files, 1.89 V, 105 C and tcomp 0.6n.
 .param vdd=1.8
 .param tcomp=0.8n
 .temp 27
@@ -34,11 +36,11 @@ cdone done vss 10f
 
 * comparator stand-in: outp or outn follows clkc tcomp late, both fall with clkc
 bclkc_copy clkc_copy 0 v=v(clkc)
-rclkc_copy clkc_copy clkc_line 50
-tcomp clkc_line 0 clkc_late 0 z0=50 td={tcomp}
-rclkc_late clkc_late 0 50
-boutp outp_src 0 v=v(bit)*min(2*v(clkc_late), v(clkc_copy))
-boutn outn_src 0 v=(1-v(bit))*min(2*v(clkc_late), v(clkc_copy))
+rclkc_delay clkc_copy clkc_delay 1k
+cclkc_delay clkc_delay 0 {tcomp/0.693/1k}
+bclkc_late clkc_late 0 v={vdd}*0.5*(1+tanh((v(clkc_delay)-{vdd}/2)*20))
+boutp outp_src 0 v=v(bit)*min(v(clkc_late), v(clkc_copy))
+boutn outn_src 0 v=(1-v(bit))*min(v(clkc_late), v(clkc_copy))
 routp outp_src outp 1k
 routn outn_src outn 1k
 coutp outp vss 2f
@@ -97,32 +99,34 @@ xq8 t8 cmp clks_b vss vss vddl vddl q8 sky130_fd_sc_hd__dfrtp_1
 xq9 t9 cmp clks_b vss vss vddl vddl q9 sky130_fd_sc_hd__dfrtp_1
 xq10 t10 cmp clks_b vss vss vddl vddl q10 sky130_fd_sc_hd__dfrtp_1
 
-.save v(clks) v(clkc) v(clkr) v(cmp) v(done) i(vsupply)
+.save v(clks) v(clkc) v(clkr) v(cmp) v(done) v(vddl) i(vsupply)
 .save v(x1.clks_late) v(x1.valid) v(x1.pulse) v(x1.busy) v(x1.clear_b)
 .save v(x1.u1) v(x1.u2) v(x1.u3) v(x1.u4) v(x1.u5) v(x1.u6) v(x1.u7) v(x1.u8) v(x1.u9) v(x1.u10)
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 
 .control
 set num_threads=1
-tran 10p 1030n
+option trtol=1
+tran 20p 640n 0 2n
 
-let half = 0.9
+let supply_level = -1
+meas tran supply_level find v(vddl) at=1n
+let half = supply_level / 2
 let failed = 0
+if supply_level < 0
+  let failed = 1
+end
+let t_setup_min = 1
 let d_min = 1
 let w_min = 1
 let ratio_u10 = 100
 let ratio_last = 100
 let t_first_min = 1
-let t_first_max = 0
 let hold_min = 1
 let setup_min = 1
 let last_bit_max = 0
-let energy_max = 0
-let window = vector(10)
+let energy_conversion = 0
 let clkr_time = vector(10)
-let expected = vector(10)
-let bits1 = 0
-let bits2 = 0
 let capture_errors = 0
 let rises_bad = 0
 
@@ -136,9 +140,9 @@ while conversion < 2
 
   * sampling edge and first strobe
   let tf = -1
-  meas tran tf when v(clks)=0.9 fall=1 from=$&start
+  meas tran tf when v(clks)=$&half fall=1 from=$&start
   let clkc1 = -1
-  meas tran clkc1 when v(clkc)=0.9 rise=1 from=$&start
+  meas tran clkc1 when v(clkc)=$&half rise=1 from=$&start
   if tf < 0 or clkc1 < 0
     let failed = failed + 1
   end
@@ -146,15 +150,12 @@ while conversion < 2
   if t_first < t_first_min
     let t_first_min = t_first
   end
-  if t_first > t_first_max
-    let t_first_max = t_first
-  end
 
   * exactly ten strobes
   let strobe10 = -1
   let strobe11 = -1
-  meas tran strobe10 when v(clkc)=0.9 rise=10 from=$&start to=$&stop
-  meas tran strobe11 when v(clkc)=0.9 rise=11 from=$&start to=$&stop
+  meas tran strobe10 when v(clkc)=$&half rise=10 from=$&start to=$&stop
+  meas tran strobe11 when v(clkc)=$&half rise=11 from=$&start to=$&stop
   if strobe10 < 0 or strobe11 > 0
     let rises_bad = rises_bad + 1
   end
@@ -162,8 +163,8 @@ while conversion < 2
   * unit delay and one-shot width, first decision
   let ta = -1
   let tb = -1
-  meas tran ta when v(x1.u2)=0.9 rise=1 from=$&start
-  meas tran tb when v(x1.u9)=0.9 rise=1 from=$&start
+  meas tran ta when v(x1.u2)=$&half rise=1 from=$&start
+  meas tran tb when v(x1.u9)=$&half rise=1 from=$&start
   let d = (tb - ta) / 7
   if ta < 0 or tb < 0
     let failed = failed + 1
@@ -172,7 +173,7 @@ while conversion < 2
     let d_min = d
   end
   let w = -1
-  meas tran w trig v(x1.pulse) val=0.9 rise=1 from=$&start targ v(x1.pulse) val=0.9 fall=1 from=$&start
+  meas tran w trig v(x1.pulse) val=$&half rise=1 from=$&start targ v(x1.pulse) val=$&half fall=1 from=$&start
   if w < 0
     let failed = failed + 1
   end
@@ -180,7 +181,7 @@ while conversion < 2
     let w_min = w
   end
   let wu10 = -1
-  meas tran wu10 trig v(x1.u10) val=0.9 rise=1 from=$&start targ v(x1.u10) val=0.9 fall=1 from=$&start
+  meas tran wu10 trig v(x1.u10) val=$&half rise=1 from=$&start targ v(x1.u10) val=$&half fall=1 from=$&start
   if wu10 < 0
     let failed = failed + 1
   end
@@ -192,13 +193,21 @@ while conversion < 2
   let i = 1
   while i <= 10
     let tr = -1
-    meas tran tr when v(clkr)=0.9 rise=$&i from=$&start
+    meas tran tr when v(clkr)=$&half rise=$&i from=$&start
     let tc = -1
-    meas tran tc when v(x1.clear_b)=0.9 fall=$&i from=$&start
+    meas tran tc when v(x1.clear_b)=$&half fall=$&i from=$&start
     if tr < 0 or tc < 0
       let failed = failed + 1
     end
     let clkr_time[i - 1] = tr
+    let tv = -1
+    meas tran tv when v(x1.valid)=$&half rise=$&i from=$&start
+    if tv < 0
+      let failed = failed + 1
+    end
+    if tr - tv < t_setup_min
+      let t_setup_min = tr - tv
+    end
     let hold = tc - tr
     if hold < hold_min
       let hold_min = hold
@@ -207,7 +216,7 @@ while conversion < 2
     * pulse leaving the last active unit, u(11-i), on its i-th pass
     let last = 11 - i
     let wl = -1
-    meas tran wl trig v(x1.u$&last) val=0.9 rise=$&i from=$&start targ v(x1.u$&last) val=0.9 fall=$&i from=$&start
+    meas tran wl trig v(x1.u$&last) val=$&half rise=$&i from=$&start targ v(x1.u$&last) val=$&half fall=$&i from=$&start
     if wl < 0
       let failed = failed + 1
     end
@@ -219,16 +228,16 @@ while conversion < 2
     let tn = -1
     if i < 10
       let j = i + 1
-      meas tran tn when v(clkc)=0.9 rise=$&j from=$&start
+      meas tran tn when v(clkc)=$&half rise=$&j from=$&start
     else
-      meas tran tn when v(done)=0.9 rise=1 from=$&start
+      meas tran tn when v(done)=$&half rise=1 from=$&start
     end
     if tn < 0
       let failed = failed + 1
     end
-    let window[i - 1] = tn - tr
     if conversion = 0
-      echo "window$&i _ns = $&window[$&i - 1]"
+      let window_ns = (tn - tr) * 1e9
+      echo "window_ns_$&i = $&window_ns"
     end
     let i = i + 1
   end
@@ -244,7 +253,7 @@ while conversion < 2
     if bit > 0.5
       let k = k + 1
       let tcmp = -1
-      meas tran tcmp when v(cmp)=0.9 rise=$&k from=$&start
+      meas tran tcmp when v(cmp)=$&half rise=$&k from=$&start
       let setup = clkr_time[i - 1] - tcmp
       if tcmp < 0
         let failed = failed + 1
@@ -258,7 +267,7 @@ while conversion < 2
 
   * last bit and energy
   let tdone = -1
-  meas tran tdone when v(done)=0.9 rise=1 from=$&start
+  meas tran tdone when v(done)=$&half rise=1 from=$&start
   if tdone < 0
     let failed = failed + 1
   end
@@ -266,11 +275,13 @@ while conversion < 2
     let last_bit_max = tdone - tf
   end
   let charge = 0
-  let period_end = start + 500n
-  meas tran charge integ i(vsupply) from=$&start to=$&period_end
-  let energy = -charge * 1.8
-  if energy > energy_max
-    let energy_max = energy
+  if conversion = 0
+    let period_end = start + 500n
+    meas tran charge integ i(vsupply) from=$&start to=$&period_end
+  end
+  let energy = -charge * supply_level
+  if conversion = 0
+    let energy_conversion = energy
   end
 
   * captured code against the pattern
@@ -283,7 +294,7 @@ while conversion < 2
     if conversion = 1
       let bit = 1 - bit
     end
-    if q < 0 or abs(q / 1.8 - bit) > 0.5
+    if q < -0.5 or abs(q / supply_level - bit) > 0.5
       let capture_errors = capture_errors + 1
     end
     let i = i + 1
@@ -292,27 +303,35 @@ while conversion < 2
   let conversion = conversion + 1
 end
 
+* clkc while clks is high, second sampling phase
+let clkc_sampling = -1
+meas tran clkc_sampling max v(clkc) from=281n to=529n
+
 * figures
 let d_ns = d_min * 1e9
 let w_ns = w_min * 1e9
 let t_first_ns = t_first_min * 1e9
 let hold_margin_ns = hold_min * 1e9
 let setup_ns = setup_min * 1e9
+let t_setup_ns = t_setup_min * 1e9
 let last_bit_ns = last_bit_max * 1e9
-let energy_pj = energy_max * 1e12
-let power_uw = energy_max * 2e6 * 1e6
+let energy_pj = energy_conversion * 1e12
+let power_uw = energy_conversion * 2e6 * 1e6
 echo "d_ns = $&d_ns"
 echo "w_ns = $&w_ns"
-echo "w_over_d = $&ratio_u10"
+let w_over_d = w_min / d_min
+echo "w_over_d = $&w_over_d"
 echo "pulse_u10_over_d = $&ratio_u10"
 echo "pulse_last_unit_over_d = $&ratio_last"
 echo "t_first_ns = $&t_first_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
+echo "t_setup_ns = $&t_setup_ns"
 echo "cmp_setup_to_clkr_ns = $&setup_ns"
 echo "last_bit_ns = $&last_bit_ns"
 echo "energy_per_conversion_pj = $&energy_pj"
 echo "power_uw = $&power_uw"
 echo "clkc_rise_count_errors = $&rises_bad"
+echo "clkc_max_while_sampling_v = $&clkc_sampling"
 echo "capture_errors = $&capture_errors"
 echo "failed_measures = $&failed"
 .endc

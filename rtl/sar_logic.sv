@@ -1,0 +1,63 @@
+// SAR register of dilator-sar, clocked by the self-timed clkr of the clock generator.
+// While clks is high everything but the output register is held in reset. Each clkr shifts a
+// one into the thermometer t, and the rising edge of t[i] captures decision i into its own
+// pair of flops (dp with cmp, dn with its complement), so the pair is clocked exactly once.
+// The thermometer also gives rst and eoc, and done loads the code and raises drdy.
+module sar_logic (
+    input  logic        clks,
+    input  logic        clkr,
+    input  logic        cmp,
+    input  logic        done,
+    output logic [8:0]  dp,
+    output logic [8:0]  dn,
+    output logic [10:2] rst,
+    output logic        eoc,
+    output logic [9:0]  d,
+    output logic        drdy
+);
+
+  logic [10:1] t;
+  logic        last;
+
+  // thermometer
+  always_ff @(posedge clkr or posedge clks) begin
+    if (clks) t <= '0;
+    else      t <= {t[9:1], 1'b1};
+  end
+
+  // decisions 1 to 9, one flop pair each
+  for (genvar i = 1; i <= 9; i++) begin : decision
+    always_ff @(posedge t[i] or posedge clks) begin
+      if (clks) begin
+        dp[9-i] <= 1'b0;
+        dn[9-i] <= 1'b0;
+      end else begin
+        dp[9-i] <= cmp;
+        dn[9-i] <= ~cmp;
+      end
+    end
+  end
+
+  // decision 10
+  always_ff @(posedge t[10] or posedge clks) begin
+    if (clks) last <= 1'b0;
+    else      last <= cmp;
+  end
+
+  // window resets, straight from the thermometer
+  for (genvar k = 2; k <= 10; k++) begin : window
+    assign rst[k] = t[12-k];
+  end
+  assign eoc = t[10];
+
+  // output register, kept through the next sampling phase
+  always_ff @(posedge done) begin
+    d <= {dp, last};
+  end
+
+  always_ff @(posedge done or posedge clks) begin
+    if (clks) drdy <= 1'b0;
+    else      drdy <= 1'b1;
+  end
+
+endmodule

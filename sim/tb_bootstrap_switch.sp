@@ -1,0 +1,192 @@
+Bootstrapped switch testbench: sampled sine, on-resistance, hold droop, energy
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.param vsupply=1.8
+.csparam vhigh={vsupply}
+.temp 27
+
+* supplies, one for the switch under test and one for the side benches
+vsup vdd_src 0 {vsupply}
+rsup vdd_src vdd 1
+vside side_src 0 {vsupply}
+rside side_src vdd_side 1
+
+* 2 MHz sampling clock behind 50 ohm, falling edges at 350.1 ns + k*500 ns
+vclks clks_src 0 pulse(0 {vsupply} 100n 0.2n 0.2n 249.8n 500n)
+rclks clks_src clks 50
+
+* -1 dBFS sine at 31/64 of the sampling rate behind 500 ohm
+vsine sine 0 sin(0.6 0.5345 0.96875meg 0 0 0)
+rsine sine vin 500
+xdut vin vout clks vdd 0 bootstrap_switch
+cdac vout 0 7.9p  $ DAC top plate with comparator input and trim capacitors, estimate
+
+* on-resistance at vin of 0, 0.6 and 1.2 V, 10 uA drawn through each switch
+vr0 r0_in 0 0
+vr1 r1_in 0 0.6
+vr2 r2_in 0 1.2
+xron0 r0_in r0_out clks vdd_side 0 bootstrap_switch
+xron1 r1_in r1_out clks vdd_side 0 bootstrap_switch
+xron2 r2_in r2_out clks vdd_side 0 bootstrap_switch
+cr0 r0_out 0 7.9p
+cr1 r1_out 0 7.9p
+cr2 r2_out 0 7.9p
+ir0 r0_out 0 10u
+ir1 r1_out 0 10u
+ir2 r2_out 0 10u
+rr0 r0_out 0 1g
+rr1 r1_out 0 1g
+rr2 r2_out 0 1g
+
+* hold droop: sample at one level, then move the input 5 ns after the edge
+vl0 l0_src 0 pwl(0 0.6 355n 0.6 356n 0)
+vl1 l1_src 0 pwl(0 0.6 355n 0.6 356n 1.2)
+vl2 l2_src 0 pwl(0 0.01 355n 0.01 356n 1.2)
+rl0 l0_src l0_in 500
+rl1 l1_src l1_in 500
+rl2 l2_src l2_in 500
+xleak0 l0_in l0_out clks vdd_side 0 bootstrap_switch
+xleak1 l1_in l1_out clks vdd_side 0 bootstrap_switch
+xleak2 l2_in l2_out clks vdd_side 0 bootstrap_switch
+cl0 l0_out 0 7.9p
+cl1 l1_out 0 7.9p
+cl2 l2_out 0 7.9p
+
+.include blocks/bootstrap_switch.spice
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(clks) xdut.gate xdut.top xdut.bottom xdut.pgate xdut.discharge_mid i(vsup) v(r0_out) v(r1_out) v(r2_out) v(l0_out) v(l1_out) v(l2_out)
+let high = vhigh
+set high = "$&high"
+let half = vhigh/2
+set half = "$&half"
+tran 0.2n 32.9u 0 2n
+
+* turn-off, clks at half supply to the switch gate within 0.3 V of the input
+let gate_drive = v(xdut.gate) - v(vin)
+let t_clks = -1
+let t_off = -1
+meas tran t_clks when v(clks)=$half fall=1 td=5u
+meas tran t_off when gate_drive=0.3 fall=1 td=5u
+let off_delay_ns = (t_off - t_clks)*1e9
+if (t_clks lt 0) | (t_off lt 0)
+  let off_delay_ns = 99
+end
+echo "switch_off_delay_ns = $&off_delay_ns"
+
+* device stress over the whole run
+let gs_switch = v(xdut.gate) - v(vin)
+let gd_switch = v(xdut.gate) - v(vout)
+let ds_discharge = v(xdut.gate) - v(xdut.discharge_mid)
+let gd_pass = v(xdut.top) - v(xdut.pgate)
+let stress_gs = vecmax(abs(gs_switch))
+let stress_gd = vecmax(abs(gd_switch))
+let stress_discharge = vecmax(abs(ds_discharge))
+let stress_pass = vecmax(abs(gd_pass))
+echo "max_switch_vgs_v = $&stress_gs"
+echo "max_switch_vgd_v = $&stress_gd"
+echo "max_discharge_vds_v = $&stress_discharge"
+echo "max_pass_vgs_v = $&stress_pass"
+let stress = max(max(stress_gs, stress_gd), max(stress_discharge, stress_pass))
+echo "max_device_voltage_v = $&stress"
+
+* sampled sequence against the ideal sample
+set samples = 64
+let re = vector(10)*0
+let im = vector(10)*0
+let harmonic = vector(10)
+let worst_raw = 0
+let k = 1
+while k <= $samples
+  let t_edge = 350.1e-9 + k*500e-9
+  let t_read = t_edge + 20e-9
+  let held = -10
+  meas tran held find v(vout) at=$&t_read
+  if held lt -5
+    echo "sample_read_failed = $&k"
+  end
+  let ideal = 0.6 + 0.5345*sin(2*pi*0.96875e6*t_edge)
+  let worst_raw = max(worst_raw, abs(held - ideal))
+  let phase = 2*pi*31*k/64
+  let re = re + held*cos(harmonic*phase)
+  let im = im + held*sin(harmonic*phase)
+  let k = k + 1
+end
+let magnitude = sqrt(re^2 + im^2)*2/$samples
+let fundamental = magnitude[1]
+let distortion = sqrt(mean(magnitude[2,9]^2)*8)
+let thd_db = 20*log10(distortion/fundamental)
+let worst_raw_mv = worst_raw*1e3
+echo "sampled_amplitude_v = $&fundamental"
+echo "thd_db = $&thd_db"
+echo "sample_error_vs_ideal_mv_max = $&worst_raw_mv"
+
+* residual after the best-fit sine (offset, amplitude, phase)
+let offset = re[0]/$samples
+let a1 = re[1]*2/$samples
+let b1 = im[1]*2/$samples
+let worst_fit = 0
+let sum_sq = 0
+let k = 1
+while k <= $samples
+  let t_read = 350.1e-9 + k*500e-9 + 20e-9
+  let held = -10
+  meas tran held find v(vout) at=$&t_read
+  let phase = 2*pi*31*k/64
+  let residual = held - offset - a1*cos(phase) - b1*sin(phase)
+  let worst_fit = max(worst_fit, abs(residual))
+  let sum_sq = sum_sq + residual^2
+  let k = k + 1
+end
+let worst_fit_mv = worst_fit*1e3
+let rms_fit_mv = sqrt(sum_sq/$samples)*1e3
+echo "sample_error_vs_fit_mv_max = $&worst_fit_mv"
+echo "sample_error_vs_fit_mv_rms = $&rms_fit_mv"
+
+* on-resistance near the end of a track phase
+let ron_0 = -10
+let ron_1 = -10
+let ron_2 = -10
+meas tran ron_0 find v(r0_out) at=10.3u
+meas tran ron_1 find v(r1_out) at=10.3u
+meas tran ron_2 find v(r2_out) at=10.3u
+if (ron_0 lt -5) | (ron_1 lt -5) | (ron_2 lt -5)
+  echo "ron_read_failed = 1"
+end
+let ron_0 = -(ron_0 - 0)/10u
+let ron_1 = -(ron_1 - 0.6)/10u
+let ron_2 = -(ron_2 - 1.2)/10u
+echo "ron_ohm_vin0 = $&ron_0"
+echo "ron_ohm_vin0p6 = $&ron_1"
+echo "ron_ohm_vin1p2 = $&ron_2"
+
+* hold droop over the first hold phase, after the input step has coupled in
+let worst_droop = 0
+foreach case 0 1 2
+  let early = -10
+  let late = -10
+  meas tran early find v(l{$case}_out) at=370n
+  meas tran late find v(l{$case}_out) at=590n
+  if (early lt -5) | (late lt -5)
+    echo "droop_read_failed_case$case = 1"
+  end
+  let droop = (late - early)*1e3
+  echo "hold_level_v_case$case = $&early"
+  echo "hold_droop_mv_case$case = $&droop"
+  let worst_droop = max(worst_droop, abs(droop))
+end
+echo "hold_droop_mv_worst = $&worst_droop"
+
+* supply energy of one clock period in steady state
+let psup = -i(vsup)*$high
+let energy = -1
+meas tran energy integ psup from=20.1u to=20.6u
+if energy lt 0
+  echo "energy_measure_failed = 1"
+end
+let energy_pj = energy*1e12
+let power_uw = energy*2e6*1e6
+echo "energy_per_cycle_pj = $&energy_pj"
+echo "power_2msps_uw = $&power_uw"
+.endc
+.end

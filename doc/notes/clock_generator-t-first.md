@@ -1,0 +1,13 @@
+# Clock generator: first strobe too early
+
+## What failed
+
+The late copy of clks, whose falling edge holds off the first clkc after the sampling edge, gave t_first = 1.13 ns at tt in the first cut, against about 2 ns. A later version with t_first = 1.77 ns at ff_hot gave 1.35 ns at ff 1.89 V -20 C, the fast and cold crossing, so the 1.5 ns floor did not hold over the whole range.
+
+## Cause
+
+In the first cut the slow pull-down was an NMOS of L 1.0 um into a 4 um by 4 um MIM capacitor (about 33 fF), which discharged to the NOR threshold in about 0.7 ns. The gates after it add the rest. An NMOS fall at long L moves little between tt and ff_hot (ff_hot is 0.91 of tt at L 1.0 um in the NOR2 delay table), because the fast process and the heat cancel, but at -20 C the fast process is no longer offset.
+
+## Fix
+
+The NMOS is now L 1.5 um and the capacitor 5.6 um by 5.6 um (about 66 fF). The fast and cold crossing gives t_first = 1.58 ns; the figures at tt, ss_cold and ff_hot are in the clock generator bench's output.

@@ -1,0 +1,19 @@
+# Comparator energy above its share
+
+## What failed
+
+The comparator's share of the power budget is about 6 uW at tt and 2 MS/s, which allows about 300 fJ per decision with ten decisions a conversion. The first cut drew 11.6 uW (about 450 fJ a decision).
+
+## Cause
+
+Most of the energy does not depend on the current. Each decision charges both integrating nodes to vdd, moves one latch node and one output (about 20 fF of decision-latch input) through a full swing, and toggles the strobe drivers. By hand estimate the outputs take about 80 fJ, the integrating nodes about 150 fJ and the clock drivers about 50 fJ, and the rest is latch crowbar current at the strobe. The first bench also counted the clk pin toggling during the sampling phase as idle power, which does not happen in the converter because clkc stays low while clks is high.
+
+## Fix and what is left
+
+The strobe drivers were cut to near-minimum size and the idle power is now taken with clk held low, which brought the figure to 7.7 uW. The later fixes for noise and for the latch polarity (longer tail, wider pull-ups) moved it back to about 8.2 uW at tt. That is still above the 6 uW share, though the converter's 50 uW aim leaves room against the specification's 65 uW. Narrowing the input pair would save energy but raise the noise at ff_hot above 0.5 mV, so we left it.
+
+| Version | Energy per decision, tt (fJ) | Power at 2 MS/s, tt (uW) |
+|---|---|---|
+| First cut | 448 | 11.6 |
+| Small strobe drivers | 386 | 7.7 |
+| As released | 410 | 8.2 |
