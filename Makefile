@@ -3,7 +3,7 @@ PYTHON ?= python3
 HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic generated convert pytest signoff test clean
+.PHONY: all logic generated convert decision2 pytest signoff test clean
 
 all: logic generated
 
@@ -23,12 +23,17 @@ generated:
 	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
 	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
 	$(PYTHON) scripts/gen_bootstrap_switch.py out=build/generated/bootstrap_switch.spice
-	for block in cdac comparator bootstrap_switch; do \
+	$(PYTHON) scripts/gen_clock_generator.py > build/generated/clock_generator.spice
+	for block in cdac comparator bootstrap_switch clock_generator; do \
 	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
 	done
 
 convert: logic
 	signoff sim signoff/sar_adc.toml convert_main --corner tt
+
+# whole conversion with the input within 1 uV of the decision-2 threshold
+decision2: logic
+	signoff sim signoff/sar_adc.toml decision2 --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -21,7 +21,7 @@ def main():
           f"after {trim['after'] * 1e3:.2f} mV")
 
     waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"]),
-                      spice.CONVERTER_SAVES, len(INPUTS) * 500)
+                      spice.CONVERTER_SAVES, len(INPUTS) * 500 + 10)
     records = conversions(waves, env["vdd"])
     if len(records) != len(INPUTS):
         raise SystemExit(f"{len(records)} conversions read, {len(INPUTS)} expected")
@@ -29,10 +29,13 @@ def main():
         print(f"conversion {number}: input {record['vin']:+.5f} V, code {record['code']}, "
               f"last bit {record['last_bit_ns']:.1f} ns, {record['strobes']} strobes")
 
-    worst, gain, offset = code_error([r["vin"] for r in records], [r["code"] for r in records], LSB)
+    worst, gain, offset, clamped = code_error([r["vin"] for r in records], [r["code"] for r in records], LSB)
+    if clamped:
+        print("note: the best-fit gain is held at its 5% bound, so the converter's gain is far off")
     print(f"code_error_lsb = {abs(worst):.3f}")
     print(f"last_bit_ns = {max(r['last_bit_ns'] for r in records):.2f}")
-    print(f"full_scale_v = {1.2 / gain:.4f}")
+    if not clamped:
+        print(f"full_scale_v = {1.2 / gain:.4f}")
     print(f"fit_offset_lsb = {offset - 512:.2f}")
     print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(records):.1f}")
 

@@ -38,7 +38,9 @@ def main():
     if bad:
         print(f"warning: {len(bad)} conversions did not strobe the comparator exactly 10 times")
 
-    worst, gain, offset = code_error([r["vin"] for r in records], [r["code"] for r in records], LSB)
+    worst, gain, offset, clamped = code_error([r["vin"] for r in records], [r["code"] for r in records], LSB)
+    if clamped:
+        print("note: the best-fit gain is held at its 5% bound, so the converter's gain is far off")
     print(f"code_error_lsb = {abs(worst):.3f}")
     print(f"fit_gain = {gain:.4f}")
     print(f"fit_offset_lsb = {offset - 512:.2f}")

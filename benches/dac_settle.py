@@ -71,7 +71,7 @@ def main():
     inputs = [INPUT, -INPUT]
 
     saves = spice.CONVERTER_SAVES + spice.DRIVE_SAVES
-    waves = spice.run(env, "dac_convert", spice.converter_body(inputs, 16), saves, 1000)
+    waves = spice.run(env, "dac_convert", spice.converter_body(inputs, 16), saves, 1010, reltol=1e-4)
     records = conversions(waves, vdd)
     time = waves["time"]
 
@@ -92,7 +92,7 @@ def main():
         print(f"conversion at {start * 1e9:.0f} ns: input {record['vin']:+.4f} V, code {record['code']}")
 
     replay = spice.run(env, "dac_replay", replay_body(env, inputs, states),
-                       ["v(topp)", "v(topn)", "v(clks)"], 1000)
+                       ["v(topp)", "v(topn)", "v(clks)"], 1010, reltol=1e-4)
     worst, where = 0.0, None
     for index, values in enumerate(strobe_values):
         fall = index * 500e-9 + 250e-9

@@ -18,7 +18,7 @@ def main():
     env = spice.environment()
     inputs = [AMPLITUDE * np.sin(2 * np.pi * (k + 0.5) / COUNT) for k in range(COUNT)]
     waves = spice.run(env, "model_agree", spice.converter_body(inputs, 16), spice.CONVERTER_SAVES,
-                      COUNT * 500)
+                      COUNT * 500 + 10)
     records = conversions(waves, env["vdd"])
     if len(records) != COUNT:
         raise SystemExit(f"{len(records)} conversions read, {COUNT} expected")

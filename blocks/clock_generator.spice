@@ -1,9 +1,9 @@
-* Clock generator of the asynchronous SAR core
+* Clock generator of the asynchronous SAR core, typed out by scripts/gen_clock_generator.py
 .subckt clock_generator clks outp outn rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 eoc clkc cmp clkr done vdd vss
 * Logic devices are n 0.42 and p 0.84 at L 0.15 (minimum, p at twice n) unless noted.
 
 * late copy of clks
-* Only the falling edge is slow, so clkc keeps off until the sampling switch has opened.
+* Only the falling edge is slow, so clkc stays low until the sampling switch has opened.
 * The L 1.5 NMOS discharges the MIM capacitor, and an NMOS fall moves least over
 * the corners in the NOR2 delay table, so t_first stays above 1.5 ns at ff_hot.
 xmp1 clks_b clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -35,9 +35,9 @@ def sample(time, value, at):
 def code_error(vin, codes, lsb, gain_tolerance=0.05):
     """Worst code error after a best-fit gain and offset, in LSB.
 
-    Returns (signed worst error, fitted gain against ideal, fitted offset in codes).
-    A fitted gain more than gain_tolerance away from 1/lsb codes per volt fails,
-    because a best-fit line through a stuck or halved converter would hide it.
+    Returns (signed worst error, fitted gain against ideal, fitted offset in codes, clamped).
+    The gain is fitted within gain_tolerance of 1/lsb codes per volt, because an unbounded
+    fit through a stuck or halved converter would hide it; a gain at that bound sets clamped.
     """
     vin = np.asarray(vin, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -47,11 +47,14 @@ def code_error(vin, codes, lsb, gain_tolerance=0.05):
         raise MeasureError("inputs are all equal")
     slope, intercept = np.polyfit(vin, codes, 1)
     gain = slope * lsb
-    if abs(gain - 1) > gain_tolerance:
-        raise MeasureError(f"fitted gain is {gain:.3f} of ideal, outside {gain_tolerance:.0%}")
+    clamped = abs(gain - 1) > gain_tolerance
+    if clamped:
+        gain = 1 + np.clip(gain - 1, -gain_tolerance, gain_tolerance)
+        slope = gain / lsb
+        intercept = float(np.mean(codes - slope * vin))
     error = codes - (slope * vin + intercept)
     worst = error[np.argmax(np.abs(error))]
-    return float(worst), float(gain), float(intercept)
+    return float(worst), float(gain), float(intercept), bool(clamped)
 
 
 def settling_residual(strobe, settled, lsb):

@@ -62,8 +62,13 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
     return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
 
 
-def run(env, name, body, saves, stop_ns, step_ns=5):
-    """Write and run one deck in the bench folder; return its waveforms."""
+def run(env, name, body, saves, stop_ns, step_ns=5, reltol=None):
+    """Write and run one deck in the bench folder; return its waveforms.
+
+    trtol = 1 keeps the latch's regeneration from being stepped over at a 5 ns print step.
+    A tighter reltol is for benches that resolve fractions of a millivolt (trim ramps, residuals).
+    """
+    options = "trtol=1 klu" + (f" reltol={reltol:g}" if reltol else "")
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
@@ -77,6 +82,7 @@ def run(env, name, body, saves, stop_ns, step_ns=5):
         f".include \"{ROOT / 'blocks' / 'sar_adc.spice'}\"\n"
         f"{body}\n"
         f".save {' '.join(saves)}\n"
+        f".option {options}\n"
         f".tran {step_ns}n {stop_ns}n\n"
         ".control\nset num_threads=1\nrun\n"
         f"write {raw.name}\n.endc\n.end\n")

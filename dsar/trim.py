@@ -36,7 +36,7 @@ def ramp_body(env, cycles):
     for index, mode in enumerate(modes):
         fall = index * PERIOD + 250e-9
         release = index * PERIOD + 5e-9 if mode == 0.6 else fall + STROBE_DELAY_NS * 1e-9
-        stop = release + 4e-9 if mode != 0.6 else fall + 8e-9
+        stop = fall + 6e-9 if mode == 0.6 else release + 4e-9
         eoc_points += [(index * PERIOD, vdd), (release, vdd), (release + 0.2e-9, 0.0),
                        (stop, 0.0), (stop + 0.2e-9, vdd)]
     lines.append("veoc eocsrc 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in eoc_points) + ")")
@@ -51,7 +51,8 @@ def ramp_body(env, cycles):
                 points += [(fall + 1e-9, 0.0), (fall + 1.2e-9, vdd), (fall + 240e-9, vdd), (fall + 240.2e-9, 0.0)]
         lines.append("vdrive%d drive%d 0 pwl(%s)" % (bit, bit, " ".join(f"{t:.6e} {v:.4f}" for t, v in points)))
         lines.append(f"rdp{bit} drive{bit} dp{bit} 200\nrdn{bit} drive{bit} dn{bit} 200")
-    lines.append("vrstlow rstlow 0 0")
+    # units 2 to 10 held in reset, so only u1 and the one-shot run after the decision
+    lines.append("vrsthigh rsthigh 0 {vdd}")
 
     lines.append("""
 xswp vinp topp clks vdd 0 bootstrap_switch
@@ -61,7 +62,7 @@ xdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac
 xdrvp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
 xdrvn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
 xcore vdd 0 vref clks topp topn trim0 trim1 trim2 trim3 trim4
-+ rstlow rstlow rstlow rstlow rstlow rstlow rstlow rstlow rstlow eoc cmp clkr done sar_core
++ rsthigh rsthigh rsthigh rsthigh rsthigh rsthigh rsthigh rsthigh rsthigh eoc cmp clkr done sar_core
 xdecap vref 0 vref_decap
 ccmp cmp 0 20f
 cclkr clkr 0 40f
@@ -75,7 +76,7 @@ SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)", "v(xcore.clkc)"]
 
 def decisions(env, name, cycles):
     """Run the cycles; return the first decision of each and the common mode it was taken at."""
-    waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9)
+    waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9, reltol=1e-4)
     vdd = env["vdd"]
     time = waves["time"]
     clks = rawfile.signal(waves, "clks")
@@ -132,16 +133,16 @@ def ramps(env, name, plan):
 
 def search(env):
     """Pick the trim code from bench ramps; returns the figures of one sample."""
-    coarse = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.072, 12))])[0][0]
-    before = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(coarse, 0.0084, 8))])[0][0]
+    coarse = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.080, 8))])[0][0]
+    before = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(coarse, 0.014, 8))])[0][0]
     code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
     # the chosen code at the MSB's common mode, and at the lower ones of later decisions
     modes = list(COMMON_MODE_BITS)[1:]
     for attempt in range(3):
         predicted = before + TRIM_STEP * (code - CENTRE)
-        plan = [(code, 0.6, ramp(predicted, 0.0036, 10))]
-        plan += [(code, mode, ramp(predicted, 0.009, 6)) for mode in modes]
+        plan = [(code, 0.6, ramp(predicted, 0.005, 8))]
+        plan += [(code, mode, ramp(predicted, 0.012, 6)) for mode in modes]
         found = ramps(env, f"trim_check{attempt + 1}", plan)
         after = found[0][0]
         if abs(after) <= 0.6 * TRIM_STEP or not 0 < code < 31:

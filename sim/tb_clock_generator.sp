@@ -27,11 +27,11 @@ x1 clks outp outn rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 eoc clkc cmp clk
 * next-stage loads, estimates
 * comparator clock input and 40 um of met1
 cclkc clkc vss 30f
-* clkr: ten thermometer flops below plus the clock wire of sar_logic
+* clkr: ten thermometer flops below plus sar_logic's clock wire, 200 um of met1
 cclkr clkr vss 20f
 * cmp: ten capture flops below plus 50 um of met1
 ccmp cmp vss 5f
-* sar_logic's output register clock
+* sar_logic's output register, ten clock pins at about 1 fF
 cdone done vss 10f
 
 * comparator stand-in: outp or outn follows clkc tcomp late, both fall with clkc

@@ -13,7 +13,7 @@ def ideal_codes(vin):
 
 def test_code_error_of_ideal_line_is_zero():
     vin = np.array([-0.9, -0.3, 0.3, 0.9]) + LSB / 2
-    worst, gain, _ = code_error(vin, ideal_codes(vin) + 0.5, LSB)
+    worst, gain, _, _ = code_error(vin, ideal_codes(vin) + 0.5, LSB)
     assert abs(worst) < 1e-9
     assert gain == pytest.approx(1.0, abs=1e-3)
 
@@ -24,7 +24,7 @@ def test_code_error_known_residuals(bump, expected):
     vin = np.array([-300, -100, 100, 300]) * LSB
     codes = vin / LSB + 512
     codes[0] += bump
-    worst, _, _ = code_error(vin, codes, LSB)
+    worst, _, _, _ = code_error(vin, codes, LSB)
     assert worst == pytest.approx(expected, abs=1e-9)
 
 
@@ -36,12 +36,25 @@ def test_code_error_order_does_not_matter():
     assert forward == pytest.approx(backward)
 
 
-@pytest.mark.parametrize("scale", [0.5, 2.0, -1.0, 0.0])
-def test_code_error_rejects_wrong_gain(scale):
+@pytest.mark.parametrize("scale, bound, worst", [(0.5, 0.95, 172.8), (2.0, 1.05, -364.8),
+                                                 (-1.0, 0.95, 748.8), (0.0, 0.95, 364.8)])
+def test_code_error_bounds_the_gain(scale, bound, worst):
+    # the gain is held at 0.95 or 1.05, so a halved, doubled, inverted or stuck converter shows;
+    # the worst error is (scale - bound) x -0.9 V / LSB, at the first input
     vin = np.array([-0.9, -0.3, 0.3, 0.9])
     codes = 512 + scale * vin / LSB
-    with pytest.raises(MeasureError):
-        code_error(vin, codes, LSB)
+    error, gain, _, clamped = code_error(vin, codes, LSB)
+    assert clamped
+    assert gain == pytest.approx(bound)
+    assert error == pytest.approx(worst, abs=0.01)
+
+
+def test_code_error_small_gain_error_is_fitted():
+    vin = np.array([-0.9, -0.3, 0.3, 0.9])
+    error, gain, _, clamped = code_error(vin, 512 + 1.03 * vin / LSB, LSB)
+    assert not clamped
+    assert gain == pytest.approx(1.03)
+    assert abs(error) < 1e-9
 
 
 def test_code_error_needs_inputs():

@@ -10,4 +10,4 @@ The copies did not carry the loads of a real unit. Their second stages had no OR
 
 ## Fix
 
-Every copy stage now carries a MOS gate load a little wider than a tap inverter (n and p at 0.64/0.15) and the same 1 fF wire estimate as a unit node. W is now 2.18 d at tt, 2.16 d at ss_cold and 2.20 d at ff_hot.
+Every copy stage now carries a MOS gate load a little wider than a tap inverter (n and p at 0.64/0.15) and the same 1 fF wire estimate as a unit node. W is now 2.17 d at tt, 2.20 d at ss_cold and 2.20 d at ff_hot.

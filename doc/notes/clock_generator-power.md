@@ -2,7 +2,7 @@
 
 ## What failed
 
-The clock generator draws 9.7 pJ a conversion at tt, 19.4 uW at 2 MS/s, against a budget of about 10 uW. The figure covers one full clks period and includes the charge into the bench loads on clkc, clkr and cmp.
+The clock generator draws 9.7 pJ a conversion at tt, 19.5 uW at 2 MS/s, against a budget of about 10 uW. It is 16.6 uW at ss_cold and 26.9 uW at ff_hot, where 1.6 uA of the supply current (3.1 uW) is leakage, measured while clks is high. The figure covers one full clks period and includes the charge into the bench loads on clkc, clkr and cmp.
 
 ## Cause
 

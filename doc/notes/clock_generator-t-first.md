@@ -10,4 +10,4 @@ In the first cut the slow pull-down was an NMOS of L 1.0 um into a 4 um by 4 um 
 
 ## Fix
 
-The NMOS is now L 1.5 um and the capacitor 5.6 um by 5.6 um (about 66 fF). The fast and cold crossing gives t_first = 1.58 ns; the figures at tt, ss_cold and ff_hot are in the clock generator bench's output.
+The NMOS is now L 1.5 um and the capacitor 5.6 um by 5.6 um (about 66 fF). T_first is now 2.47 ns at tt, 3.40 ns at ss_cold, 2.07 ns at ff_hot and 1.58 ns at ff 1.89 V -20 C.
