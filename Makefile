@@ -41,9 +41,11 @@ pytest:
 signoff: all
 	signoff run signoff/sar_adc.toml
 
-test: all pytest signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# the pending list is printed whatever the verdict, and the verdict is make's exit status
+test: all pytest
+	signoff run signoff/sar_adc.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

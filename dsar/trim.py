@@ -74,9 +74,9 @@ cdone done 0 4f
 SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)", "v(xcore.clkc)"]
 
 
-def decisions(env, name, cycles):
+def decisions(env, name, cycles, reltol=1e-4):
     """Run the cycles; return the first decision of each and the common mode it was taken at."""
-    waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9, reltol=1e-4)
+    waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9, reltol=reltol)
     vdd = env["vdd"]
     time = waves["time"]
     clks = rawfile.signal(waves, "clks")
@@ -119,21 +119,50 @@ CENTRE = 16
 TRIM_STEP = 1.6e-3
 
 
-def ramps(env, name, plan):
-    """plan: list of (code, mode, inputs); one deck runs them all, one ramp after another."""
+def ramps(env, name, plan, reltol=1e-4):
+    """plan: list of (code, mode, inputs); one deck runs them all, one ramp after another.
+
+    A ramp whose threshold lies outside it is run once more, four times as wide and moved to
+    that side, in a second deck.
+    """
+    found, missed = _run_plan(env, name, plan, reltol)
+    if missed:
+        wider = []
+        for index in missed:
+            code, mode, inputs = plan[index]
+            span = 4 * (inputs[-1] - inputs[0])
+            side = found[index]
+            edge = inputs[0] if side < 0 else inputs[-1]
+            wider.append((code, mode, ramp(edge + side * span / 2, span, len(inputs) + 2)))
+        again, still = _run_plan(env, name + "_wide", wider, reltol)
+        if still:
+            raise MeasureError(f"{name}: a threshold lies outside even the widened ramp")
+        for index, result in zip(missed, again):
+            found[index] = result
+    return found
+
+
+def _run_plan(env, name, plan, reltol):
     cycles = [(x, code, mode) for code, mode, inputs in plan for x in inputs]
-    results = decisions(env, name, cycles)
-    found, index = [], 0
-    for code, mode, inputs in plan:
+    results = decisions(env, name, cycles, reltol)
+    found, missed, index = [], [], 0
+    for number, (code, mode, inputs) in enumerate(plan):
         chunk = results[index:index + len(inputs)]
         index += len(inputs)
-        found.append((threshold(inputs, [c[0] for c in chunk]), sum(c[1] for c in chunk) / len(chunk)))
-    return found
+        decided = [c[0] for c in chunk]
+        if not any(decided) or all(decided):
+            # all ones: the threshold is below the ramp; all zeros: above it
+            found.append(-1 if all(decided) else 1)
+            missed.append(number)
+            continue
+        found.append((threshold(inputs, decided), sum(c[1] for c in chunk) / len(chunk)))
+    return found, missed
 
 
 def search(env):
     """Pick the trim code from bench ramps; returns the figures of one sample."""
-    coarse = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.080, 8))])[0][0]
+    # 11 mV steps need no tight reltol
+    coarse = ramps(env, "trim_coarse", [(CENTRE, 0.6, ramp(0.0, 0.080, 8))], reltol=None)[0][0]
     before = ramps(env, "trim_fine", [(CENTRE, 0.6, ramp(coarse, 0.014, 8))])[0][0]
     code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
