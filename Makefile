@@ -30,10 +30,12 @@ generated:
 
 convert: logic
 	signoff sim signoff/sar_adc.toml convert_main --corner tt
+	cat build/signoff/sar_adc.sim.convert_main/spec/convert_main/tt/post.log
 
 # whole conversion with the input within 1 uV of the decision-2 threshold
 decision2: logic
 	signoff sim signoff/sar_adc.toml decision2 --corner tt
+	cat build/signoff/sar_adc.sim.decision2/spec/decision2/tt/command.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

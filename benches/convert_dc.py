@@ -20,9 +20,10 @@ def main():
     print(f"trim code {trim['code']}, offset before {trim['before'] * 1e3:.2f} mV, "
           f"after {trim['after'] * 1e3:.2f} mV")
 
-    waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"]),
-                      spice.CONVERTER_SAVES, len(INPUTS) * 500 + 10)
-    records = conversions(waves, env["vdd"])
+    # one conversion ahead of the inputs charges the bootstrap capacitors
+    waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"], warmup=1),
+                      spice.CONVERTER_SAVES, (len(INPUTS) + 1) * 500 + 10)
+    records = conversions(waves, env["vdd"])[1:]
     if len(records) != len(INPUTS):
         raise SystemExit(f"{len(records)} conversions read, {len(INPUTS)} expected")
     for number, record in enumerate(records, 1):
@@ -37,7 +38,7 @@ def main():
     if not clamped:
         print(f"full_scale_v = {1.2 / gain:.4f}")
     print(f"fit_offset_lsb = {offset - 512:.2f}")
-    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(records):.1f}")
+    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / (len(records) + 1):.1f}")
 
 
 if __name__ == "__main__":

@@ -11,8 +11,9 @@ rref vrefext vrefbond 10
 lref vrefbond vref 1n
 
 * differential DC inputs about 0.6 V, one level per conversion, stepped during tracking
-vinpsrc vinpext 0 pwl(0 0.0750 510n 0.0750 520n 0.4250 1010n 0.4250 1020n 0.7250 1510n 0.7250 1520n 1.0750)
-vinnsrc vinnext 0 pwl(0 1.1250 510n 1.1250 520n 0.7750 1010n 0.7750 1020n 0.4750 1510n 0.4750 1520n 0.1250)
+* The first period only charges the bootstrap capacitors, and its conversion is not read.
+vinpsrc vinpext 0 pwl(0 0.0750 1010n 0.0750 1020n 0.4250 1510n 0.4250 1520n 0.7250 2010n 0.7250 2020n 1.0750)
+vinnsrc vinnext 0 pwl(0 1.1250 1010n 1.1250 1020n 0.7750 1510n 0.7750 1520n 0.4750 2010n 0.4750 2020n 0.1250)
 rinp vinpext vinp 500
 rinn vinnext vinn 500
 
@@ -50,7 +51,7 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
 .option trtol=1 klu
-.tran 5n 2010n
+.tran 5n 2510n
 .control
 set num_threads=1
 run

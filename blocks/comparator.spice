@@ -177,21 +177,21 @@ xstrobelaten strobe_late strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xstrobelatep strobe_late strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * preamplifier
-xtail tail strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long narrow tail sets the current, noise against decision time
-xinp intp inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ moderate inversion, gmid_pfet.csv, area for offset
-xinn intn inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail tail strobe_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the current, 1.4 ns decision at 0.6 V common mode against gain and noise
+xinp intp inp tail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 12 fingers, 3.5 mV pair sigma, 5 mV comparator sigma over seeds (sim/comparator_offset.py)
+xinn intn inn tail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xrstp intp strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the integrating node within the reset
 xrstn intn strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire_intp intp vss 2f  $ 20 um met1 at 0.1 fF/um
 cwire_intn intn vss 2f
 
 * latch
-xpup latp intp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ must hold the latch up until the preamp has integrated
-xpun latn intn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxnp latp latn latch_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration tau near 40 ps
-xxnn latn latp latch_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpup latp intp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ holds the latch up until the preamp has integrated; long, for matching
+xpun latn intn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xxpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ latch devices at L 0.3, the preamp's gain is only about 5 when they commit
+xxpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xxnp latp latn latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 1/0.15 its mismatch alone gave 20 mV of offset
+xxnn latn latp latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xltail latch_tail strobe_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weaker than the pull-ups, so the latch waits for the preamp
 cwire_latp latp vss 1f  $ 10 um met1
 cwire_latn latn vss 1f

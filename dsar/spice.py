@@ -115,8 +115,13 @@ CONVERTER_SAVES = [
 DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]
 
 
-def converter_body(inputs, trim, common_mode=0.6):
-    """Whole converter with one differential input level per clks period."""
+def converter_body(inputs, trim, common_mode=0.6, warmup=0):
+    """Whole converter with one differential input level per clks period.
+
+    warmup extra periods at the first level go ahead of the inputs. The bootstrap capacitors
+    charge only while clks is low, so the first conversion after power-up is not valid.
+    """
+    inputs = [inputs[0]] * warmup + list(inputs)
     vinp = [common_mode + x / 2 for x in inputs]
     vinn = [common_mode - x / 2 for x in inputs]
     loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))

@@ -76,6 +76,8 @@ SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)", "v(xcore.clkc)"]
 
 def decisions(env, name, cycles, reltol=1e-4):
     """Run the cycles; return the first decision of each and the common mode it was taken at."""
+    # a first cycle at the first level charges the bootstrap capacitors and is not read
+    cycles = [cycles[0]] + list(cycles)
     waves = spice.run(env, name, ramp_body(env, cycles), SAVES, len(cycles) * PERIOD * 1e9, reltol=reltol)
     vdd = env["vdd"]
     time = waves["time"]
@@ -83,7 +85,7 @@ def decisions(env, name, cycles, reltol=1e-4):
     falls = crossings(time, clks, vdd / 2, -1)
     clkr = crossings(time, rawfile.signal(waves, "clkr"), vdd / 2, +1)
     results = []
-    for index in range(len(cycles)):
+    for index in range(1, len(cycles)):
         fall = [f for f in falls if index * PERIOD < f < (index + 1) * PERIOD]
         if len(fall) != 1:
             raise MeasureError(f"{name}: cycle {index} has no single sampling edge")

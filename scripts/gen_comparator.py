@@ -1,16 +1,19 @@
 """Types out blocks/comparator.spice; sizes are the keys of P, and key=value arguments override them."""
 import sys
 P = dict(
-  chain_l=0.5, tail_w=1.0, pair_w=12.0, pair_l=0.15, rst_w=0.84,
-  pu_w=1.0, xp_w=1.0, xn_w=1.0, ltail_w=0.5, on_w=1.0, op_w=2.0,
+  chain_l=0.5, tail_w=2.0, pair_w=36.0, pair_l=0.3, pair_nf=12, rst_w=0.84,
+  pu_w=6.0, latch_l=0.3, xp_w=2.0, xn_w=2.0, ltail_w=0.5, on_w=1.0, op_w=2.0,
   unit=1.47, intcap=2.0, tail_l=0.3, late_l=0.5, sn=0.5, sp=1.0, sin=0.75, sip=1.5)
 for a in sys.argv[1:]:
     k,v=a.split('='); P[k]=v if k=='out' else float(v)
 def geo(w):
     return "ad=%g as=%g pd=%g ps=%g" % (round(w*0.29,4), round(w*0.29,4), round(2*(w+0.29),4), round(2*(w+0.29),4))
-def fet(name, d, g, s, b, kind, w, l, note=""):
+def geo_shared(w):
+    # even finger count: each drain and source strip is shared by two fingers
+    return "ad=%g as=%g pd=%g ps=%g" % (round(w*0.29/2,4), round(w*0.29/2,4), round(w+0.58,4), round(w+0.58,4))
+def fet(name, d, g, s, b, kind, w, l, note="", shared=False):
     t = "sky130_fd_pr__%sfet_01v8" % kind
-    line = "x%s %s %s %s %s %s w=%g l=%g %s" % (name, d, g, s, b, t, w, l, geo(w))
+    line = "x%s %s %s %s %s %s w=%g l=%g %s" % (name, d, g, s, b, t, w, l, geo_shared(w) if shared else geo(w))
     return line + ("  $ " + note if note else "")
 def inv(name, a, y, hi, wn=0.42, wp=0.84, l=0.15, note="", body="vdd"):
     return [fet(name+"n", y, a, "vss", "vss", "n", wn, l, note),
@@ -74,21 +77,21 @@ L.extend(inv("strobeinv", "strobe", "strobe_bar", "vdd", P["sin"], P["sip"], not
 L.extend(inv("strobelate", "strobe_bar", "strobe_late", "vdd", l=P["late_l"], note="holds the latch tail off while the integrating nodes leave ground"))
 a("")
 a("* preamplifier")
-a(fet("tail", "tail", "strobe_bar", "vdd", "vdd", "p", P["tail_w"], P["tail_l"], "long narrow tail sets the current, noise against decision time"))
-a(fet("inp", "intp", "inp", "tail", "vdd", "p", P['pair_w'], P['pair_l'], "moderate inversion, gmid_pfet.csv, area for offset"))
-a(fet("inn", "intn", "inn", "tail", "vdd", "p", P['pair_w'], P['pair_l']))
+a(fet("tail", "tail", "strobe_bar", "vdd", "vdd", "p", P["tail_w"], P["tail_l"], "sets the current, 1.4 ns decision at 0.6 V common mode against gain and noise"))
+a(fet("inp", "intp", "inp", "tail", "vdd", "p", P['pair_w'], P['pair_l'], "%d fingers, 3.5 mV pair sigma, 5 mV comparator sigma over seeds (sim/comparator_offset.py)" % P['pair_nf'], shared=True))
+a(fet("inn", "intn", "inn", "tail", "vdd", "p", P['pair_w'], P['pair_l'], shared=True))
 a(fet("rstp", "intp", "strobe_bar", "vss", "vss", "n", P['rst_w'], 0.15, "clears the integrating node within the reset"))
 a(fet("rstn", "intn", "strobe_bar", "vss", "vss", "n", P['rst_w'], 0.15))
 a("cwire_intp intp vss %gf  $ 20 um met1 at 0.1 fF/um" % P['intcap'])
 a("cwire_intn intn vss %gf" % P['intcap'])
 a("")
 a("* latch")
-a(fet("pup", "latp", "intp", "vdd", "vdd", "p", P['pu_w'], 0.15, "must hold the latch up until the preamp has integrated"))
-a(fet("pun", "latn", "intn", "vdd", "vdd", "p", P['pu_w'], 0.15))
-a(fet("xpp", "latp", "latn", "vdd", "vdd", "p", P['xp_w'], 0.15))
-a(fet("xpn", "latn", "latp", "vdd", "vdd", "p", P['xp_w'], 0.15))
-a(fet("xnp", "latp", "latn", "latch_tail", "vss", "n", P['xn_w'], 0.15, "regeneration tau near 40 ps"))
-a(fet("xnn", "latn", "latp", "latch_tail", "vss", "n", P['xn_w'], 0.15))
+a(fet("pup", "latp", "intp", "vdd", "vdd", "p", P['pu_w'], P['latch_l'], "holds the latch up until the preamp has integrated; long, for matching"))
+a(fet("pun", "latn", "intn", "vdd", "vdd", "p", P['pu_w'], P['latch_l']))
+a(fet("xpp", "latp", "latn", "vdd", "vdd", "p", P['xp_w'], P['latch_l'], "latch devices at L 0.3, the preamp's gain is only about 5 when they commit"))
+a(fet("xpn", "latn", "latp", "vdd", "vdd", "p", P['xp_w'], P['latch_l']))
+a(fet("xnp", "latp", "latn", "latch_tail", "vss", "n", P['xn_w'], P['latch_l'], "at 1/0.15 its mismatch alone gave 20 mV of offset"))
+a(fet("xnn", "latn", "latp", "latch_tail", "vss", "n", P['xn_w'], P['latch_l']))
 a(fet("ltail", "latch_tail", "strobe_late", "vss", "vss", "n", P["ltail_w"], 0.15, "weaker than the pull-ups, so the latch waits for the preamp"))
 a("cwire_latp latp vss 1f  $ 10 um met1")
 a("cwire_latn latn vss 1f")
