@@ -50,7 +50,8 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
-.option trtol=1 klu
+* reltol 3e-4, because at 1e-3 the latch resolved 1 to 2.5 mV inputs the wrong way
+.option trtol=1 klu reltol=3e-4
 .tran 5n 2510n
 .control
 set num_threads=1

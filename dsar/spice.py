@@ -62,11 +62,12 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
     return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
 
 
-def run(env, name, body, saves, stop_ns, step_ns=5, reltol=None):
+def run(env, name, body, saves, stop_ns, step_ns=5, reltol=3e-4):
     """Write and run one deck in the bench folder; return its waveforms.
 
     trtol = 1 keeps the latch's regeneration from being stepped over at a 5 ns print step.
-    A tighter reltol is for benches that resolve fractions of a millivolt (trim ramps, residuals).
+    At ngspice's own reltol (1e-3) the latch resolved inputs of 1 to 2.5 mV the wrong way in
+    whole conversions, so 3e-4 is the default; reltol=None leaves ngspice's own.
     """
     options = "trtol=1 klu" + (f" reltol={reltol:g}" if reltol else "")
     folder = env["folder"]

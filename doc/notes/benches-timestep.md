@@ -13,3 +13,12 @@ truncation tolerance (trtol 7), a 36 mV input was decided the wrong way round an
 late, because the latch's regeneration was stepped over. Every bench deck now sets
 `.option trtol=1`, which gives the same decisions as a 10 ps step at about the same cost
 (822 time points for two periods).
+
+After the comparator was resized for mismatch (larger input pair and latch), whole conversions at tt
+gave 1.76 LSB of code error against 0.34 LSB before. Reading the decisions showed that inputs of
+1.3 to 2.5 mV at decisions 9 and 10 were resolved the wrong way, while the comparator on its own
+bench, with reltol 1e-4, resolved 0.25 mV correctly. At ngspice's own reltol (1e-3) the latch
+nodes, 5 mV apart at 1.66 V when regeneration starts, are inside the error that each step allows.
+The same two conversions at reltol 3e-4 and 1e-4 gave the same, correct decisions, so the
+whole-converter benches now run at 3e-4 (91 s of analysis a conversion against 61 s at 1e-3 and
+136 s at 1e-4). The trim ramps and the DAC residual stay at 1e-4.

@@ -10,10 +10,11 @@ Most of the energy does not depend on the current. Each decision charges both in
 
 ## Fix and what is left
 
-The strobe drivers were cut to near-minimum size and the idle power is now taken with clk held low, which brought the figure to 7.7 uW. The later fixes for noise and for the latch polarity (longer tail, wider pull-ups) moved it back to about 8.2 uW at tt. That is still above the 6 uW share, though the converter's 50 uW aim leaves room against the specification's 65 uW. Narrowing the input pair would save energy but raise the noise at ff_hot above 0.5 mV, so we left it.
+The strobe drivers were cut to near-minimum size and the idle power is now taken with clk held low, which brought the figure to 7.7 uW. The later fixes for noise and for the latch polarity (longer tail, wider pull-ups) moved it back to about 8.2 uW at tt. That was still above the 6 uW share, though the converter's 50 uW aim leaves room against the specification's 65 uW. The larger devices that the offset needed then nearly doubled it. Narrowing the input pair would save energy but raise the noise at ff_hot above 0.5 mV, so we left it.
 
 | Version | Energy per decision, tt (fJ) | Power at 2 MS/s, tt (uW) |
 |---|---|---|
 | First cut | 448 | 11.6 |
 | Small strobe drivers | 386 | 7.7 |
-| As released | 410 | 8.2 |
+| Before the mismatch fix | 410 | 8.2 |
+| Sized for mismatch (see the note on the offset) | 744 | 15.1 |
