@@ -24,14 +24,17 @@ bench prints the figure at every corner it runs; where a figure has no row, no l
      - Each unit is two identical NOR2 stages, the first with a dummy load equal to the OR input and
        its wire. The one-shot gives w of at least 2 d.
      - convert_main prints pulse_u10_over_d (narrowest pulse leaving u10 over d) at every corner.
-       The clock generator testbench prints it too. Crossings and mismatch samples are not run yet.
+       The clock generator testbench prints it too. It is not printed at the crossings or over
+       mismatch samples yet (pending).
    * - 2
      - An input within about 30 uV of a threshold at ss_cold raises both comparator outputs
        together, valid fires on an unresolved cmp, and both flops of a pair set.
      - high
      - The decision latch sets only on resolved outputs and holds cmp and its complement at the
        rails. Both flops of a pair share one clock, with D = cmp and not cmp.
-     - A bench with the input within 1 uV of the decision-2 threshold (pending).
+     - ``make decision2`` bisects the whole converter at tt to within 1 uV of the decision-2
+       threshold and prints how many of dp7 and dn7 are set, and the code. It runs outside CI;
+       its result is in the README.
    * - 3
      - Clkr reaches the capture flops through about 0.35 ns while the same edge clears cmp in 0.25
        to 0.5 ns, so every decision can capture 0.
@@ -86,5 +89,10 @@ bench prints the figure at every corner it runs; where a figure has no row, no l
      - high
      - A near-Nyquist coherent sine is sampled through both switches onto the arrays at each corner,
        and the measured sampling error feeds the model's input.
-     - The bootstrap switch testbench measures the sampled error of a near-Nyquist sine (block only).
-       The corner bench and its use in model_sndr are not built yet (pending).
+     - The sampling bench holds a coherent -1 dBFS sine at 0.94 of Nyquist through both switches on
+       the arrays at every corner, and the project's own row sampling_sndr holds its SNDR to the
+       70 dB that the budget allows. Its use in model_sndr waits for the model (pending).
+
+Mismatch runs found one more fault that the reviews did not: the first comparator committed its
+latch before the preamplifier had gain, so its offset under mismatch exceeded the trim range on
+every sample. The comparator was resized (doc/notes), and comp_trim's mismatch samples cover it.
