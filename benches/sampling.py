@@ -35,20 +35,7 @@ def body(env):
         for bit in range(9):
             lines.append(f"rd{side}{bit} drive d{side}{bit} 200")
     lines.append("vhigh high 0 {vdd}")
-    lines.append("""
-xswp vinp topp clks vdd 0 bootstrap_switch
-xswn vinn topn clks vdd 0 bootstrap_switch
-xdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac
-xdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac
-xdrvp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
-xdrvn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
-xcore vdd 0 vref clks topp topn trim0 trim1 trim2 trim3 trim4
-+ high high high high high high high high high high cmp clkr done sar_core
-xdecap vref 0 vref_decap
-ccmp cmp 0 20f
-cclkr clkr 0 40f
-cdone done 0 4f
-""")
+    lines.append(spice.front_end("high", "high"))
     return "\n".join(lines)
 
 
