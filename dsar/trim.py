@@ -36,7 +36,8 @@ def ramp_body(env, cycles):
     for index, mode in enumerate(modes):
         fall = index * PERIOD + 250e-9
         release = index * PERIOD + 5e-9 if mode == 0.6 else fall + STROBE_DELAY_NS * 1e-9
-        stop = fall + 6e-9 if mode == 0.6 else release + 4e-9
+        # late enough for a slow decision at ss_cold (t_first 3.4 ns, then up to 3 ns near threshold)
+        stop = fall + 15e-9 if mode == 0.6 else release + 10e-9
         eoc_points += [(index * PERIOD, vdd), (release, vdd), (release + 0.2e-9, 0.0),
                        (stop, 0.0), (stop + 0.2e-9, vdd)]
     lines.append("veoc eocsrc 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in eoc_points) + ")")

@@ -45,6 +45,9 @@ RESULTS_TABLE
 | d0..d9 | out | offset-binary code, d9 is the MSB, loaded when the conversion ends |
 | drdy | out | high while d0..d9 hold a new code, cleared when clks rises |
 
+The bootstrap capacitors charge while clks is low, so the first conversion after power-up is not
+valid. The trim code is found once per die by the ramp procedure in dsar/trim.py.
+
 ## Building and testing
 
 The project needs ngspice, Yosys (with read_slang built in), Python 3 with NumPy, pytest and
@@ -54,11 +57,14 @@ the best a run can end in is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the logic netlist and checks the generated DAC, runs pytest, runs `signoff run signoff/sar_adc.toml` and prints signoff/pending |
+| `make test` | builds the logic netlist, checks the generated netlists against their scripts, runs pytest, runs `signoff run signoff/sar_adc.toml` and prints signoff/pending |
 | `make convert` | runs the whole converter at tt on four DC inputs and prints the codes and figures |
+| `make decision2` | bisects the whole converter at tt to within 1 uV of the decision-2 threshold and prints dp7, dn7 and the code (about 15 minutes) |
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
+`python3 sim/comparator_offset.py --corner ss_cold` gives the comparator's offset over 20
+mismatch seeds.
 The sizing tables in char/ come from `python3 char/sweep.py`.
 
 ## Layout of the repository
@@ -67,7 +73,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
-| scripts/ | the DAC generator, logic synthesis and the Verilog-to-SPICE step |
+| scripts/ | the scripts that type out the cdac, comparator, bootstrap switch and clock generator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, code error, settling residual, SNDR, trim search) |
 | char/ | gm/ID and delay sweeps and their tables |
