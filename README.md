@@ -29,9 +29,62 @@ one ln 2 less settling for each later bit.
 
 Every figure below is from the schematic (transistors with estimated wire loads, the SAR
 register on the kit's cell transistors). None is from an extracted layout yet, and none from
-the model, which is not written yet.
+the model, which is not written yet. Unless a row says otherwise, the figures are from the CI
+run of commit a2953e4 (`signoff run signoff/sar_adc.toml`, 2026-12-25), at the corners of the
+specification: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff,
+1.89 V, 105 C, low R and C).
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Code error, four DC inputs (main_tt, main_corners) | at most 2 LSB | 0.23 LSB | 0.05 LSB | 0.09 LSB | convert_main |
+| Code error, eight DC inputs after trim (dc_linearity) | at most 2 LSB | 0.40 LSB | 0.42 LSB | 0.26 LSB | convert_dc |
+| Last bit after the sampling edge (last_bit) | at most 250 ns | 65.7 ns | 90.3 ns | 51.1 ns | convert_dc |
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.066 LSB | 0.035 LSB | 0.127 LSB | dac_settle |
+| Offset after trim, 20 samples (comp_offset) | within ±1.5 mV | -0.71 to +0.80 mV | -0.71 to +0.71 mV | -0.71 to +0.80 mV | comp_trim |
+| Offset sigma before trim, 20 samples (comp_sigma, reported) | none | 4.01 mV | 4.44 mV | 3.53 mV | comp_trim |
+| Power from vdd and vref (power) | at most 65 uW | 56.3 uW | | | model_agree |
+| Model against transistors (model_agree) | at most 1 LSB | not built | | | model_agree |
+| SNDR near Nyquist (sndr, and the stretch rows) | at least 55 dB | not built | | | model_sndr |
+| Logic bench, reset test, flow | | not built | | | sar_bench, sar_flow |
+
+In that CI run main_corners stopped with a configuration error at ss_cold and ff_hot, since
+sar_logic had no schematic key. With the key added, main_corners alone was run at the three
+corners through a one-row copy of the configuration, on the same sources. The ss_cold and ff_hot
+figures of convert_main here are from that run, and the full CI has not been run again since.
+
+The project's own row sampling_sndr holds a -1 dBFS sine at 0.94 of Nyquist, sampled through
+both bootstrap switches onto the arrays, to the 70 dB of sampling distortion that the SNDR
+budget allows: 86.5 dB at tt, 86.8 dB at ss_cold and 86.7 dB at ff_hot (bench sampling).
+
+Figures that the benches print for the design review's findings:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Narrowest pulse leaving u10, over the unit delay d | 2.24 | 2.32 | 2.19 | convert_main |
+| Unit delay d | 0.581 ns | 0.798 ns | 0.441 ns | convert_main |
+| First strobe after the sampling edge (t_first) | 2.39 ns | 3.33 ns | 2.01 ns | convert_main |
+| Cmp hold after clkr, capture delay, hold margin | 2.28, 0.68, 1.60 ns | 3.16, 0.96, 2.20 ns | 1.74, 0.56, 1.19 ns | convert_main |
+| Offset after trim at 0.3, 0.075 and 0.01 V common mode, worst of 20 samples | 3.0 mV | 3.0 mV | 2.0 mV | comp_trim |
+| Measured full scale (±) | 1.158 V | 1.160 V | 1.156 V | convert_dc |
+| Power shares, vdd and vref | 40.9 and 15.4 uW | | | model_agree |
+
+At decision 2, `make decision2` (run at tt on commit d8da770, with the comparator as it is now)
+bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
+(dn7), and the code was 767, on the transition between 767 and 768.
+
+One whole conversion costs about 144 s of CPU at tt: convert_main's ngspice elapsed time over
+its five conversions in the same CI run, on one thread, including the model load. The plan's
+budget is 60 s, and the pending list carries the miss. Most of the time is BSIM4 evaluation of
+the logic cells' transistors at the reltol of 3e-4 that the comparator's latch needs
+(doc/notes/benches-timestep.md).
+
+![One conversion at tt](doc/plots/conversion_tt.png)
+
+The plot (scripts/plot_conversion.py, from convert_main at tt on commit d8da770) shows the
+conversion of +0.25 V to code 622. The first strobe comes 2.4 ns after the sampling edge. After
+the MSB the 256-unit bottom plate bp8 falls with a time constant of about 0.4 ns and vref droops
+by 11 mV and recovers within 3 ns. Busy has no gap between strobes, u10 fires only in the first
+window, and the ten strobes end about 63 ns after the edge.
 
 ## Ports
 
