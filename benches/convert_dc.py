@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from dsar import spice  # noqa: E402
 from dsar.converter import LSB, conversions  # noqa: E402
 from dsar.measure import code_error  # noqa: E402
-from dsar.trim import search  # noqa: E402
+from dsar.trim import trim as trim_search  # noqa: E402
 
 # two points sit a few LSB from the quarter-scale (-0.6 V) and midscale (0 V) transitions
 INPUTS = [-1.12, -0.85, -0.6 + 2.6 * LSB, -0.31, 0.0 + 1.4 * LSB, 0.37, 0.74, 1.13]
@@ -16,14 +16,13 @@ INPUTS = [-1.12, -0.85, -0.6 + 2.6 * LSB, -0.31, 0.0 + 1.4 * LSB, 0.37, 0.74, 1.
 
 def main():
     env = spice.environment()
-    trim = search(env)
+    trim = trim_search(env)
     print(f"trim code {trim['code']}, offset before {trim['before'] * 1e3:.2f} mV, "
-          f"after {trim['after'] * 1e3:.2f} mV")
+          f"after {trim['after'] * 1e3:.2f} mV, {trim['decisions']} decisions in {trim['cpu_s']:.1f} s of CPU")
 
-    # one conversion ahead of the inputs charges the bootstrap capacitors
-    waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"], warmup=1),
-                      spice.CONVERTER_SAVES, (len(INPUTS) + 1) * 500 + 10)
-    records = conversions(waves, env["vdd"])[1:]
+    waves = spice.run(env, "convert_dc", spice.converter_body(INPUTS, trim["code"]),
+                      spice.CONVERTER_SAVES, len(INPUTS) * 500 + 10)
+    records = conversions(waves, env["vdd"])
     if len(records) != len(INPUTS):
         raise SystemExit(f"{len(records)} conversions read, {len(INPUTS)} expected")
     for number, record in enumerate(records, 1):
@@ -38,7 +37,7 @@ def main():
     if not clamped:
         print(f"full_scale_v = {1.2 / gain:.4f}")
     print(f"fit_offset_lsb = {offset - 512:.2f}")
-    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / (len(records) + 1):.1f}")
+    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(records):.1f}")
 
 
 if __name__ == "__main__":

@@ -11,14 +11,14 @@ rref vrefext vrefbond 10
 lref vrefbond vref 1n
 
 * differential DC inputs about 0.6 V, one level per conversion, stepped during tracking
-* The first period only charges the bootstrap capacitors, and its conversion is not read.
-vinpsrc vinpext 0 pwl(0 0.0750 1010n 0.0750 1020n 0.4250 1510n 0.4250 1520n 0.7250 2010n 0.7250 2020n 1.0750)
-vinnsrc vinnext 0 pwl(0 1.1250 1010n 1.1250 1020n 0.7750 1510n 0.7750 1520n 0.4750 2010n 0.4750 2020n 0.1250)
+vinpsrc vinpext 0 pwl(0 0.0750 510n 0.0750 520n 0.4250 1010n 0.4250 1020n 0.7250 1510n 0.7250 1520n 1.0750)
+vinnsrc vinnext 0 pwl(0 1.1250 510n 1.1250 520n 0.7750 1010n 0.7750 1020n 0.4750 1510n 0.4750 1520n 0.1250)
 rinp vinpext vinp 500
 rinn vinnext vinn 500
 
 * 2 MHz sample clock, high while tracking
-vclks clksext 0 pulse({vdd} 0 250n 0.2n 0.2n 249.8n 500n)
+* It is low in the operating point, so the bootstrap capacitors start charged as after a running clock.
+vclks clksext 0 pulse(0 {vdd} 0 0.2n 0.2n 249.8n 500n)
 rclks clksext clks 50
 
 * trim code 16
@@ -52,7 +52,7 @@ cdrdy drdy 0 10f
 
 * reltol 3e-4, because at 1e-3 the latch resolved 1 to 2.5 mV inputs the wrong way
 .option trtol=1 klu reltol=3e-4
-.tran 5n 2510n
+.tran 5n 2010n
 .control
 set num_threads=1
 run

@@ -28,10 +28,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     waves = rawfile.read(folder / "convert_main.raw")
-    # the first conversion after power-up only charges the bootstrap capacitors
-    records = conversions(waves, vdd)[1:]
+    records = conversions(waves, vdd)
     if len(records) != 4:
-        raise SystemExit(f"{len(records)} conversions read after the first, 4 expected")
+        raise SystemExit(f"{len(records)} conversions read, 4 expected")
 
     for number, record in enumerate(records, 1):
         print(f"conversion {number}: input {record['vin']:+.4f} V, code {record['code']}, "
@@ -70,7 +69,7 @@ def main():
 
     cpu = cpu_seconds(folder)
     if cpu is not None:
-        print(f"sim_s_per_conversion = {cpu / (len(records) + 1):.1f}")
+        print(f"sim_s_per_conversion = {cpu / len(records):.1f}")
     else:
         print("note: run.log has no CPU time, so sim_s_per_conversion is not printed")
 

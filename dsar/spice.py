@@ -32,15 +32,21 @@ def environment():
     }
 
 
-def supplies():
-    """Reference, supply and sample clock as the bench conditions give them."""
-    return """
-vsupply vddsrc 0 {vdd}
+def supplies(clock=None):
+    """Reference, supply and sample clock as the bench conditions give them.
+
+    clks is low in the operating point and rises at the start, so the bootstrap capacitors start
+    charged, as they are after a clock that has been running, and the first sampling edge is at
+    250 ns. clock replaces the 2 MHz source with another one from clksext.
+    """
+    clock = clock or "vclks clksext 0 pulse(0 {vdd} 0 0.2n 0.2n 249.8n 500n)"
+    return f"""
+vsupply vddsrc 0 {{vdd}}
 rsupply vddsrc vdd 1
-vrefsrc vrefext 0 {vref}
+vrefsrc vrefext 0 {{vref}}
 rref vrefext vrefbond 10
 lref vrefbond vref 1n
-vclks clksext 0 pulse({vdd} 0 250n 0.2n 0.2n 249.8n 500n)
+{clock}
 rclks clksext clks 50
 """
 
@@ -105,6 +111,109 @@ def run(env, name, body, saves, stop_ns, step_ns=5, reltol=3e-4):
     return waves
 
 
+class Session:
+    """One ngspice process in pipe mode. The circuit is set up once, and a mismatch sample keeps
+    its draw, while sources are altered and the transient is run again."""
+
+    ERRORS = (r"^\s*Error", r"simulation\(s\) aborted", r"Transient op failed", r"timestep too small",
+              r"no such vector", r"unknown parameter", r"could not find")
+
+    def __init__(self, env, name, body, saves, options):
+        self.folder = env["folder"]
+        self.name = name
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(
+            f"{name}\n"
+            f".include \"{env['header']}\"\n"
+            f".include \"{env['netlist']}\"\n"
+            f".include \"{ROOT / 'blocks' / 'sar_adc.spice'}\"\n"
+            f"{body}\n"
+            f".save {' '.join(saves)}\n"
+            f".option {options}\n"
+            ".end\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.runs = 0
+        self.command("set num_threads=1")
+        self.command(f"source {deck.name}")
+
+    def command(self, line):
+        """Send one control line and return what ngspice printed for it."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write(f"{line}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"{self.name}: ngspice has exited, see {self.log.name}") from error
+        printed = []
+        for text in self.process.stdout:
+            self.log.write(text)
+            if text.strip() == marker:
+                break
+            printed.append(text)
+        else:
+            raise SimulationError(f"{self.name}: ngspice stopped during '{line}', see {self.log.name}")
+        joined = "".join(printed)
+        for pattern in self.ERRORS:
+            match = re.search(pattern, joined, re.MULTILINE | re.IGNORECASE)
+            if match:
+                raise SimulationError(f"{self.name}: ngspice reported '{match.group(0).strip()}' "
+                                      f"for '{line}', see {self.log.name}")
+        return joined
+
+    def alter(self, name, value):
+        """A DC value, or a PWL list of (time, value) pairs."""
+        if isinstance(value, (list, tuple)):
+            points = " ".join(f"{time:.6e} {level:.6f}" for time, level in value)
+            self.command(f"alter @{name}[pwl] = [ {points} ]")
+        else:
+            self.command(f"alter {name} dc = {value:.9f}")
+
+    def tran(self, step_ns, stop_ns):
+        """Run the transient from a new operating point and return the saved waveforms."""
+        self.runs += 1
+        raw = self.folder / f"{self.name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.command(f"tran {step_ns}n {stop_ns}n")
+        self.command(f"write {raw.name}")
+        self.command("destroy all")
+        if not raw.exists():
+            raise SimulationError(f"{self.name}: run {self.runs} wrote no waveform, see {self.log.name}")
+        return rawfile.read(raw)
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        status = self.process.wait()
+        self.log.close()
+        if status != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {status}, see {self.log.name}")
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.cpu_before
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            return False
+        self.cpu = self.close()
+        return False
+
+
 def front_end(rst, eoc):
     """Switches, arrays, drivers, core and decap without the logic; rst and eoc name the nets
     that hold the core's reset pins, and the logic's pins carry their estimated loads."""
@@ -136,13 +245,8 @@ CONVERTER_SAVES = [
 DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]
 
 
-def converter_body(inputs, trim, common_mode=0.6, warmup=0):
-    """Whole converter with one differential input level per clks period.
-
-    warmup extra periods at the first level go ahead of the inputs. The bootstrap capacitors
-    charge only while clks is low, so the first conversion after power-up is not valid.
-    """
-    inputs = [inputs[0]] * warmup + list(inputs)
+def converter_body(inputs, trim, common_mode=0.6):
+    """Whole converter with one differential input level per clks period."""
     vinp = [common_mode + x / 2 for x in inputs]
     vinn = [common_mode - x / 2 for x in inputs]
     loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))
