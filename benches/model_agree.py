@@ -7,10 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dsar import rawfile, spice  # noqa: E402
+from dsar import spice  # noqa: E402
 from dsar.converter import conversions  # noqa: E402
+from dsar.power import supply_power  # noqa: E402
 
 COUNT = 16
+PERIOD = 500e-9
 AMPLITUDE = 1.2 * 10 ** (-1 / 20)
 
 
@@ -26,14 +28,11 @@ def main():
     print("codes " + " ".join(str(r["code"]) for r in records))
 
     # average over the sine's whole periods, so the start-up of the decap is left out
-    time = waves["time"]
-    keep = (time >= 500e-9) & (time <= (COUNT + 1) * 500e-9)
-    span = time[keep][-1] - time[keep][0]
-    supply = -np.trapezoid(rawfile.signal(waves, "i(vsupply)")[keep], time[keep]) / span * env["vdd"]
-    reference = -np.trapezoid(rawfile.signal(waves, "i(vrefsrc)")[keep], time[keep]) / span * env["vref"]
-    print(f"power_uw = {(supply + reference) * 1e6:.2f}")
-    print(f"power_vdd_uw = {supply * 1e6:.2f}")
-    print(f"power_vref_uw = {reference * 1e6:.2f}")
+    power = supply_power(waves, {"vdd": ("vsupply", env["vdd"]), "vref": ("vrefsrc", env["vref"])},
+                         PERIOD, (COUNT + 1) * PERIOD, PERIOD)
+    print(f"power_uw = {(power['vdd'] + power['vref']) * 1e6:.2f}")
+    print(f"power_vdd_uw = {power['vdd'] * 1e6:.2f}")
+    print(f"power_vref_uw = {power['vref'] * 1e6:.2f}")
     print(f"cpu_s_per_conversion = {waves['_cpu_s'] / (COUNT + 1):.1f}")
 
 

@@ -70,15 +70,22 @@ def pulse_widths(waves, name, vdd, start, stop):
 
 
 def cmp_hold(waves, vdd, start, stop):
-    """Shortest time from a clkr rise to cmp leaving a high level that it held at that rise."""
+    """Shortest time from a clkr rise to cmp leaving a high level that it held at that rise.
+
+    A conversion whose decisions are all 0 holds nothing high and gives nan.
+    """
     time = waves["time"]
     cmp = rawfile.signal(waves, "xadc.cmp")
+    clkr = edges(waves, "xadc.clkr", vdd / 2, +1, start, stop)
+    if clkr.size == 0:
+        raise MeasureError(f"no clkr rise between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     holds = []
-    for clkr in edges(waves, "xadc.clkr", vdd / 2, +1, start, stop):
-        if sample(time, cmp, clkr)[0] > vdd / 2:
-            release = edges(waves, "xadc.cmp", vdd / 2, -1, clkr, stop)
-            if release.size:
-                holds.append(release[0] - clkr)
+    for at in clkr:
+        if sample(time, cmp, at)[0] > vdd / 2:
+            release = edges(waves, "xadc.cmp", vdd / 2, -1, at, stop)
+            if release.size == 0:
+                raise MeasureError(f"cmp stays high after the clkr rise at {at * 1e9:.2f} ns")
+            holds.append(release[0] - at)
     return float(min(holds)) if holds else float("nan")
 
 
@@ -92,3 +99,32 @@ def capture_delay(waves, vdd, start, stop):
     if captured.size == 0:
         raise MeasureError("decision 2 was captured by neither dp7 nor dn7")
     return float(captured.min() - clkr[1])
+
+
+def decisions(waves, vdd, start, stop):
+    """Cmp at each clkr rise in the window, decision 1 first; exactly ten, each at a rail."""
+    clkr = edges(waves, "xadc.clkr", vdd / 2, +1, start, stop)
+    if clkr.size != 10:
+        raise MeasureError(f"{clkr.size} clkr rises between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, 10 expected")
+    levels = sample(waves["time"], rawfile.signal(waves, "xadc.cmp"), clkr)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise MeasureError(f"cmp is between the rails at a clkr rise: {np.round(levels, 3)}")
+    return [int(level > vdd / 2) for level in levels]
+
+
+def driver_states(code):
+    """Driver inputs that each of the ten strobes must see, from the code's decisions.
+
+    Decision i sets dp(9-i) for a 1 and dn(9-i) for a 0, and its plate switches after it, so
+    strobe 1 sees every plate at vref and strobe k sees decisions 1 to k-1.
+    """
+    if not 0 <= code < 1024 or code != int(code):
+        raise MeasureError(f"code {code} is not a 10-bit code")
+    bits = [(int(code) >> (9 - decision)) & 1 for decision in range(9)]
+    states = []
+    for strobe in range(10):
+        state = {"dp": [0] * 9, "dn": [0] * 9}
+        for decision in range(strobe):
+            state["dp" if bits[decision] else "dn"][8 - decision] = 1
+        states.append(state)
+    return states

@@ -89,14 +89,25 @@ def decisions(env, name, cycles, reltol=1e-4):
 
 
 def threshold(inputs, decided):
-    """Input where the decision flips from 0 to 1 along a rising ramp; counts, so a stray flip costs one step."""
+    """Input where the decision flips from 0 to 1 along a rising ramp, midway between the two steps.
+
+    Anything but zeros then ones fails, because a falling or scrambled pattern means the comparator
+    or the bench is broken, not that the threshold lies somewhere in the ramp.
+    """
     inputs = np.asarray(inputs, dtype=float)
-    if np.any(np.diff(inputs) <= 0):
+    decided = np.asarray(decided)
+    if inputs.ndim != 1 or decided.shape != inputs.shape:
+        raise MeasureError(f"{decided.size} decisions for {inputs.size} ramp steps")
+    if inputs.size < 2 or np.any(np.diff(inputs) <= 0):
         raise MeasureError("ramp must rise")
-    ones = int(np.sum(decided))
-    if ones == 0 or ones == len(inputs):
+    if not np.all((decided == 0) | (decided == 1)):
+        raise MeasureError(f"decisions must be 0 or 1: {decided.tolist()}")
+    pattern = "".join(str(int(value)) for value in decided)
+    if "0" not in pattern or "1" not in pattern:
         raise MeasureError(f"threshold outside the ramp {inputs[0] * 1e3:.2f} to {inputs[-1] * 1e3:.2f} mV")
-    zeros = len(inputs) - ones
+    zeros = pattern.count("0")
+    if pattern != "0" * zeros + "1" * (len(pattern) - zeros):
+        raise MeasureError(f"decisions along the rising ramp are not zeros then ones: {pattern}")
     return 0.5 * (inputs[zeros - 1] + inputs[zeros])
 
 

@@ -1,57 +1,60 @@
 import numpy as np
 import pytest
 
+from dsar.converter import LSB
 from dsar.measure import (MeasureError, code_error, code_from_levels, crossings,
                           sample, settling_residual, sndr_db)
 
-LSB = 2.4 / 1024
+# ideal codes of +-0.3 and +-0.9 V on a 2.4 V span of 1024 codes, 128 codes per 0.3 V
+VIN = np.array([-0.9, -0.3, 0.3, 0.9])
+IDEAL = np.array([128.0, 384.0, 640.0, 896.0])
 
 
-def ideal_codes(vin):
-    return np.floor(vin / LSB + 512)
+def test_lsb_is_the_specification_step():
+    assert LSB == pytest.approx(2.34e-3, abs=0.005e-3)
 
 
 def test_code_error_of_ideal_line_is_zero():
-    vin = np.array([-0.9, -0.3, 0.3, 0.9]) + LSB / 2
-    worst, gain, _, _ = code_error(vin, ideal_codes(vin) + 0.5, LSB)
+    worst, gain, offset, clamped = code_error(VIN, IDEAL, LSB)
     assert abs(worst) < 1e-9
-    assert gain == pytest.approx(1.0, abs=1e-3)
+    assert gain == pytest.approx(1.0, abs=1e-9)
+    assert offset == pytest.approx(512.0)
+    assert not clamped
 
 
 @pytest.mark.parametrize("bump, expected", [(2.0, -0.8), (-2.0, 0.8)])
 def test_code_error_known_residuals(bump, expected):
-    # inputs at -3, -1, 1, 3 LSB steps of 100, first code bumped: residuals 0.6, -0.8, -0.2, 0.4 times bump/2
-    vin = np.array([-300, -100, 100, 300]) * LSB
-    codes = vin / LSB + 512
+    # inputs 100 codes apart, first code bumped: residuals 0.6, -0.8, -0.2, 0.4 times bump/2
+    vin = np.array([-0.703125, -0.234375, 0.234375, 0.703125])
+    codes = np.array([212.0, 412.0, 612.0, 812.0])
     codes[0] += bump
     worst, _, _, _ = code_error(vin, codes, LSB)
     assert worst == pytest.approx(expected, abs=1e-9)
 
 
 def test_code_error_order_does_not_matter():
-    vin = np.array([-300, -100, 100, 300]) * LSB
-    codes = vin / LSB + 512 + np.array([0.0, 1.5, -0.5, 0.0])
-    forward = code_error(vin, codes, LSB)[0]
-    backward = code_error(vin[::-1], codes[::-1], LSB)[0]
+    # residuals -0.55, 1.15, -0.65 and 0.05 after the fit
+    codes = IDEAL + np.array([0.0, 1.5, -0.5, 0.0])
+    forward = code_error(VIN, codes, LSB)[0]
+    backward = code_error(VIN[::-1], codes[::-1], LSB)[0]
     assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(1.15)
 
 
 @pytest.mark.parametrize("scale, bound, worst", [(0.5, 0.95, 172.8), (2.0, 1.05, -364.8),
                                                  (-1.0, 0.95, 748.8), (0.0, 0.95, 364.8)])
 def test_code_error_bounds_the_gain(scale, bound, worst):
     # the gain is held at 0.95 or 1.05, so a halved, doubled, inverted or stuck converter shows;
-    # the worst error is (scale - bound) x -0.9 V / LSB, at the first input
-    vin = np.array([-0.9, -0.3, 0.3, 0.9])
-    codes = 512 + scale * vin / LSB
-    error, gain, _, clamped = code_error(vin, codes, LSB)
+    # the worst error is (scale - bound) x -384 codes, at the first input
+    codes = 512 + scale * (IDEAL - 512)
+    error, gain, _, clamped = code_error(VIN, codes, LSB)
     assert clamped
     assert gain == pytest.approx(bound)
     assert error == pytest.approx(worst, abs=0.01)
 
 
 def test_code_error_small_gain_error_is_fitted():
-    vin = np.array([-0.9, -0.3, 0.3, 0.9])
-    error, gain, _, clamped = code_error(vin, 512 + 1.03 * vin / LSB, LSB)
+    error, gain, _, clamped = code_error(VIN, 512 + 1.03 * (IDEAL - 512), LSB)
     assert not clamped
     assert gain == pytest.approx(1.03)
     assert abs(error) < 1e-9
@@ -64,17 +67,18 @@ def test_code_error_needs_inputs():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_settling_residual_picks_worst_either_order(order):
-    strobe = np.array([1.0, 0.5, 0.25, 0.125]) + np.array([0.2, -0.7, 0.1, 0.05]) * LSB
+    # 0.2, -0.7, 0.1 and 0.05 LSB off
     settled = np.array([1.0, 0.5, 0.25, 0.125])
+    strobe = settled + np.array([0.46875e-3, -1.640625e-3, 0.234375e-3, 0.1171875e-3])
     worst, index = settling_residual(strobe[::order], settled[::order], LSB)
     assert worst == pytest.approx(-0.7)
     assert index == (1 if order == 1 else 2)
 
 
 def test_settling_residual_sign_follows_strobe():
-    worst, _ = settling_residual([0.5 - 0.3 * LSB], [0.5], LSB)
+    worst, _ = settling_residual([0.5 - 0.703125e-3], [0.5], LSB)
     assert worst == pytest.approx(-0.3)
-    worst, _ = settling_residual([0.5 + 0.3 * LSB], [0.5], LSB)
+    worst, _ = settling_residual([0.5 + 0.703125e-3], [0.5], LSB)
     assert worst == pytest.approx(0.3)
 
 

@@ -46,3 +46,33 @@ def test_threshold_far_outside_fails(monkeypatch):
     fake_comparator(monkeypatch, 0.0, {0.3: 0.2})
     with pytest.raises(MeasureError):
         trim.search({})
+
+
+RAMP = [-3.5e-3, -1.75e-3, 0.0, 1.75e-3, 3.5e-3, 5.25e-3]
+
+
+@pytest.mark.parametrize("decided, expected", [([0, 0, 0, 1, 1, 1], 0.875e-3),
+                                               ([0, 1, 1, 1, 1, 1], -2.625e-3),
+                                               ([False] * 5 + [True], 4.375e-3)])
+def test_threshold_between_the_last_zero_and_the_first_one(decided, expected):
+    assert trim.threshold(RAMP, decided) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("decided", [[1, 1, 1, 0, 0, 0], [0, 1, 0, 1, 1, 1], [0, 0, 1, 1, 0, 1],
+                                     [1, 0, 0, 0, 0, 1]])
+def test_threshold_rejects_a_falling_or_scrambled_pattern(decided):
+    with pytest.raises(MeasureError, match="not zeros then ones"):
+        trim.threshold(RAMP, decided)
+
+
+@pytest.mark.parametrize("decided", [[0] * 6, [1] * 6])
+def test_threshold_outside_the_ramp_fails(decided):
+    with pytest.raises(MeasureError, match="outside the ramp"):
+        trim.threshold(RAMP, decided)
+
+
+@pytest.mark.parametrize("inputs, decided", [(RAMP, [0, 0, 1, 1, 1]), (RAMP[::-1], [0, 0, 0, 1, 1, 1]),
+                                             (RAMP, [0, 0, 0, 0.5, 1, 1]), (RAMP, [0, 0, None, 1, 1, 1])])
+def test_threshold_rejects_garbled_input(inputs, decided):
+    with pytest.raises(MeasureError):
+        trim.threshold(inputs, decided)

@@ -128,7 +128,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 | rtl/ | sar_logic in SystemVerilog |
 | scripts/ | the scripts that type out the cdac, comparator, bootstrap switch and clock generator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
-| dsar/ | measurement code (raw-file reader, code error, settling residual, SNDR, trim search) |
+| dsar/ | measurement code (raw-file reader, conversion reader, code error, settling residual, SNDR, supply power, trim search) |
 | char/ | gm/ID and delay sweeps and their tables |
 | sim/ | block testbenches |
 | tests/ | pytest tests and their cases |
