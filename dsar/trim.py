@@ -106,14 +106,25 @@ class ComparatorBench:
 
 
 def threshold(inputs, decided):
-    """Input where the decision flips from 0 to 1 along a rising ramp; counts, so a stray flip costs one step."""
+    """Input where the decision flips from 0 to 1 along a rising ramp, midway between the two steps.
+
+    Anything but zeros then ones fails, because a falling or scrambled pattern means the comparator
+    or the bench is broken, not that the threshold lies somewhere in the ramp.
+    """
     inputs = np.asarray(inputs, dtype=float)
-    if np.any(np.diff(inputs) <= 0):
+    decided = np.asarray(decided)
+    if inputs.ndim != 1 or decided.shape != inputs.shape:
+        raise MeasureError(f"{decided.size} decisions for {inputs.size} ramp steps")
+    if inputs.size < 2 or np.any(np.diff(inputs) <= 0):
         raise MeasureError("ramp must rise")
-    ones = int(np.sum(decided))
-    if ones == 0 or ones == len(inputs):
+    if not np.all((decided == 0) | (decided == 1)):
+        raise MeasureError(f"decisions must be 0 or 1: {decided.tolist()}")
+    pattern = "".join(str(int(value)) for value in decided)
+    if "0" not in pattern or "1" not in pattern:
         raise MeasureError(f"threshold outside the ramp {inputs[0] * 1e3:.2f} to {inputs[-1] * 1e3:.2f} mV")
-    zeros = len(inputs) - ones
+    zeros = pattern.count("0")
+    if pattern != "0" * zeros + "1" * (len(pattern) - zeros):
+        raise MeasureError(f"decisions along the rising ramp are not zeros then ones: {pattern}")
     return 0.5 * (inputs[zeros - 1] + inputs[zeros])
 
 
@@ -126,7 +137,7 @@ def find_threshold(decide, centre, span, resolution, points=4, widest=0.2):
         if at_low == at_high:
             # both ends on one side: step the bracket three spans that way
             step = 3 * (high - low)
-            if high - low > widest:
+            if step > widest:
                 raise MeasureError(f"threshold outside {low * 1e3:.1f} to {high * 1e3:.1f} mV")
             if at_low:
                 high, low = low, low - step
