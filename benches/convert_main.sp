@@ -50,8 +50,14 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
-* reltol 3e-4, because at 1e-3 the latch resolved 1 to 2.5 mV inputs the wrong way
-.option trtol=1 klu reltol=3e-4
+* step guard: while the converter converts, a sine on a node of its own holds the time step near
+* 30 ps, so that no step runs through a latch's regeneration; elsewhere ngspice's own tolerances
+* (doc/notes/benches-step-guard.md, and GUARD_HZ in dsar/spice.py)
+bguard 0 guard i = (v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
+cguard guard 0 1p
+rguard guard 0 100k
+
+.option klu
 .tran 5n 2010n
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 """Decks for the project's command benches, run through ngspice in batch mode."""
 
+import math
 import os
 import re
 import resource
@@ -68,14 +69,30 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
     return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
 
 
-def run(env, name, body, saves, stop_ns, step_ns=5, reltol=3e-4):
+# Step guard. While the comparator's latch is still near balance, ngspice's error control lets
+# its step grow to a few tenths of a nanosecond, and one such step through the regeneration can
+# flip a decision or step over a whole strobe. While the converter converts, a sine on a node of
+# its own, which nothing else touches, holds the step near 30 ps, so the rest of the period runs
+# at ngspice's own tolerances (doc/notes/benches-step-guard.md).
+GUARD_HZ = 2.5e9
+CONVERTING = "(v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2})"
+
+
+def step_guard(active):
+    """A sine that holds the time step short while the expression active is 1.
+
+    It is a current into a capacitor, so that the node stays continuous when active switches.
+    """
+    return (f"bguard 0 guard i = {active} * 1m * sin({2 * math.pi * GUARD_HZ:.6g} * time)\n"
+            "cguard guard 0 1p\nrguard guard 0 100k\n")
+
+
+def run(env, name, body, saves, stop_ns, step_ns=5, reltol=None):
     """Write and run one deck in the bench folder; return its waveforms.
 
-    trtol = 1 keeps the latch's regeneration from being stepped over at a 5 ns print step.
-    At ngspice's own reltol (1e-3) the latch resolved inputs of 1 to 2.5 mV the wrong way in
-    whole conversions, so 3e-4 is the default; reltol=None leaves ngspice's own.
+    reltol=None keeps ngspice's own; the step guard in the body sets the step where it matters.
     """
-    options = "trtol=1 klu" + (f" reltol={reltol:g}" if reltol else "")
+    options = "klu" + (f" reltol={reltol:g}" if reltol else "")
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
@@ -137,8 +154,11 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
         self.runs = 0
+        self.saves = " ".join(saves)
         self.command("set num_threads=1")
         self.command(f"source {deck.name}")
+        # an interactive transient keeps every node unless told otherwise
+        self.command(f"save {self.saves}")
 
     def command(self, line):
         """Send one control line and return what ngspice printed for it."""
@@ -180,7 +200,7 @@ class Session:
         if raw.exists():
             raw.unlink()
         self.command(f"tran {step_ns}n {stop_ns}n")
-        self.command(f"write {raw.name}")
+        self.command(f"write {raw.name} {self.saves}")
         self.command("destroy all")
         if not raw.exists():
             raise SimulationError(f"{self.name}: run {self.runs} wrote no waveform, see {self.log.name}")
@@ -250,7 +270,7 @@ def converter_body(inputs, trim, common_mode=0.6):
     vinp = [common_mode + x / 2 for x in inputs]
     vinn = [common_mode - x / 2 for x in inputs]
     loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))
-    return (supplies() + trim_pins(trim)
+    return (supplies() + trim_pins(trim) + step_guard(CONVERTING)
             + f"vinpsrc vinpext 0 pwl({staircase(vinp)})\n"
             + f"vinnsrc vinnext 0 pwl({staircase(vinn)})\n"
             + "rinp vinpext vinp 500\nrinn vinnext vinn 500\n"

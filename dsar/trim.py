@@ -13,11 +13,12 @@ TRIM_STEP = 1.6e-3
 
 # Each decision is one transient from an operating point with clks low, so the bootstrap
 # capacitors start charged. The top plates start at the input, since the open switch is the
-# only path to them in the operating point, and 40 ns of tracking settles them to well under 1 uV.
+# only path to them in the operating point, and 40 ns of tracking settles them to well under
+# 1 uV. The transient ends at the first clkr, so the chain never strobes again.
 TRACK_NS = 40.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
-OPTIONS = "klu reltol=1e-4 trtol=1"
+OPTIONS = "klu"
 SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)"]
 
 
@@ -29,13 +30,14 @@ def bench_body(env):
     for bit in range(5):
         lines.append(f"vtrim{bit} trimsrc{bit} 0 dc 0\nrtrim{bit} trimsrc{bit} trim{bit} 1k")
 
-    # eoc from the bench holds clkc low until the strobe is wanted and stops the chain after it
+    # eoc holds clkc low until the strobe is wanted
     lines.append("veoc eocsrc 0 pwl(0 {vdd} 1 {vdd})\nreoc eocsrc eoc 200")
     for bit in range(9):
         lines.append(f"vdrive{bit} drive{bit} 0 pwl(0 0 1 0)")
         lines.append(f"rdp{bit} drive{bit} dp{bit} 200\nrdn{bit} drive{bit} dn{bit} 200")
     # units 2 to 10 held in reset, so only u1 and the one-shot run after the decision
     lines.append("vrsthigh rsthigh 0 {vdd}")
+    lines.append(spice.step_guard("(v(clks) < {vdd/2})"))
     lines.append(spice.front_end("rsthigh", "eoc"))
     return "\n".join(lines)
 
@@ -46,6 +48,7 @@ class ComparatorBench:
     def __init__(self, env, name="trim"):
         self.env = env
         self.session = spice.Session(env, name, bench_body(env), SAVES, OPTIONS)
+        self.session.command(f"stop when v(clkr) > {env['vdd'] / 2:.4f}")
         self.mode = None
         self.code = None
         self.decisions = 0
@@ -54,13 +57,8 @@ class ComparatorBench:
     def _set_mode(self, mode):
         vdd = self.env["vdd"]
         fall = TRACK_NS * 1e-9
-        if mode == 0.6:
-            release, stop = 5e-9, fall + 15e-9
-        else:
-            release = fall + LATE_STROBE_NS * 1e-9
-            stop = release + 10e-9
-        self.session.alter("veoc", [(0.0, vdd), (release, vdd), (release + 0.2e-9, 0.0),
-                                    (stop, 0.0), (stop + 0.2e-9, vdd)])
+        release = 5e-9 if mode == 0.6 else fall + LATE_STROBE_NS * 1e-9
+        self.session.alter("veoc", [(0.0, vdd), (release, vdd), (release + 0.2e-9, 0.0), (1e-6, 0.0)])
         for bit in range(9):
             if bit in COMMON_MODE_BITS[mode]:
                 points = [(0.0, 0.0), (fall + 1e-9, 0.0), (fall + 1.2e-9, vdd), (1e-6, vdd)]
@@ -68,7 +66,8 @@ class ComparatorBench:
                 points = [(0.0, 0.0), (1e-6, 0.0)]
             self.session.alter(f"vdrive{bit}", points)
         self.mode = mode
-        self.stop_ns = stop * 1e9 + 2
+        # a decision near threshold at ss_cold takes about 7 ns from its strobe
+        self.stop_ns = (release * 1e9 if mode != 0.6 else TRACK_NS) + 20
 
     def _set_code(self, code):
         for bit in range(5):
@@ -95,7 +94,8 @@ class ComparatorBench:
         clkr = clkr[clkr > falls[0]]
         if clkr.size == 0:
             raise MeasureError(f"input {vin * 1e3:.3f} mV, code {code}: the comparator never decided")
-        decision = sample(time, rawfile.signal(waves, "cmp"), clkr[0] + 0.3e-9)[0] > vdd / 2
+        # cmp is held from before clkr, which is the transient's last point
+        decision = sample(time, rawfile.signal(waves, "cmp"), clkr[0])[0] > vdd / 2
         strobe = clkr[0] - 1e-9
         self.common_modes[mode] = 0.5 * (sample(time, rawfile.signal(waves, "topp"), strobe)[0]
                                          + sample(time, rawfile.signal(waves, "topn"), strobe)[0])
@@ -162,17 +162,17 @@ def find_threshold(decide, centre, span, resolution, points=4, widest=0.2):
 
 def search(decide):
     """Pick the trim code; decide(vin, code, mode) is one decision of the comparator."""
-    before = find_threshold(lambda x: decide(x, CENTRE, 0.6), 0.0, 0.048, 0.003)
+    before = find_threshold(lambda x: decide(x, CENTRE, 0.6), 0.0, 0.024, 0.003, points=3)
     code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
     # the chosen code at the MSB's common mode, then at the lower ones of later decisions
     for attempt in range(3):
         predicted = before + TRIM_STEP * (code - CENTRE)
-        after = find_threshold(lambda x: decide(x, code, 0.6), predicted, 0.003, 0.003)
+        after = find_threshold(lambda x: decide(x, code, 0.6), predicted, 0.003, 0.003, points=3)
         if abs(after) <= 0.6 * TRIM_STEP or not 0 < code < 31:
             break
         code += -1 if after > 0 else 1
-    modes = [(mode, find_threshold(lambda x: decide(x, code, mode), after, 0.006, 0.003, points=2))
+    modes = [(mode, find_threshold(lambda x: decide(x, code, mode), after, 0.005, 0.005, points=2))
              for mode in list(COMMON_MODE_BITS)[1:]]
     return {"code": code, "before": before, "after": after, "modes": modes}
 
