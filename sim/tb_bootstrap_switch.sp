@@ -1,18 +1,24 @@
-Bootstrapped switch testbench: sampled sine, on-resistance, hold droop, energy
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.param vsupply=1.8
+Bootstrapped switch testbench: sampled sine, on-resistance, hold droop, energy, device voltages
+* run at the crossing ff, 1.89 V, -20 C, which the next three lines set
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ff
+.param vsupply=1.89
+.temp -20
 .csparam vhigh={vsupply}
-.temp 27
 
-* supplies, one for the switch under test and one for the side benches
+* supplies, one for the switch under test, one for the over-range switch and one for the side benches
 vsup vdd_src 0 {vsupply}
 rsup vdd_src vdd 1
+vover_sup over_sup_src 0 {vsupply}
+rover_sup over_sup_src vdd_over 1
 vside side_src 0 {vsupply}
 rside side_src vdd_side 1
 
-* 2 MHz sampling clock behind 50 ohm, falling edges at 350.1 ns + k*500 ns
+* 2 MHz sampling clock behind 50 ohm, falling edges at 350.1 ns + k*500 ns. xdut and xover share
+* it as the two switches of the converter do, and the side benches have their own copy.
 vclks clks_src 0 pulse(0 {vsupply} 100n 0.2n 0.2n 249.8n 500n)
 rclks clks_src clks 50
+vclks_side clks_side_src 0 pulse(0 {vsupply} 100n 0.2n 0.2n 249.8n 500n)
+rclks_side clks_side_src clks_side 50
 
 * -1 dBFS sine at 31/64 of the sampling rate behind 500 ohm
 vsine sine 0 sin(0.6 0.5345 0.96875meg 0 0 0)
@@ -20,13 +26,22 @@ rsine sine vin 500
 xdut vin vout clks vdd 0 bootstrap_switch
 cdac vout 0 7.9p  $ DAC top plate with comparator input and trim capacitors, estimate
 
+* full-scale and over-range levels, one a clks period, changing 10 ns into tracking
+vover over_src 0 pwl(0 0.6 110n 0.6 120n 1.2 610n 1.2 620n 0 1110n 0 1120n 1.25 1610n 1.25 1620n -0.05
++ 2110n -0.05 2120n 1.25 2610n 1.25 2620n 1.2 3110n 1.2 3120n -0.05 3610n -0.05 3620n 0.6
++ 4110n 0.6 4120n -0.05 4610n -0.05 4620n 1.25 5110n 1.25 5120n 0)
+rover over_src over_in 500
+vgnd gnd_dut 0 0
+xover over_in over_out clks vdd_over gnd_dut bootstrap_switch
+cover over_out 0 7.9p
+
 * on-resistance at vin of 0, 0.6 and 1.2 V, 10 uA drawn through each switch
 vr0 r0_in 0 0
 vr1 r1_in 0 0.6
 vr2 r2_in 0 1.2
-xron0 r0_in r0_out clks vdd_side 0 bootstrap_switch
-xron1 r1_in r1_out clks vdd_side 0 bootstrap_switch
-xron2 r2_in r2_out clks vdd_side 0 bootstrap_switch
+xron0 r0_in r0_out clks_side vdd_side 0 bootstrap_switch
+xron1 r1_in r1_out clks_side vdd_side 0 bootstrap_switch
+xron2 r2_in r2_out clks_side vdd_side 0 bootstrap_switch
 cr0 r0_out 0 7.9p
 cr1 r1_out 0 7.9p
 cr2 r2_out 0 7.9p
@@ -44,18 +59,23 @@ vl2 l2_src 0 pwl(0 0.01 355n 0.01 356n 1.2)
 rl0 l0_src l0_in 500
 rl1 l1_src l1_in 500
 rl2 l2_src l2_in 500
-xleak0 l0_in l0_out clks vdd_side 0 bootstrap_switch
-xleak1 l1_in l1_out clks vdd_side 0 bootstrap_switch
-xleak2 l2_in l2_out clks vdd_side 0 bootstrap_switch
+xleak0 l0_in l0_out clks_side vdd_side 0 bootstrap_switch
+xleak1 l1_in l1_out clks_side vdd_side 0 bootstrap_switch
+xleak2 l2_in l2_out clks_side vdd_side 0 bootstrap_switch
 cl0 l0_out 0 7.9p
 cl1 l1_out 0 7.9p
 cl2 l2_out 0 7.9p
 
 .include blocks/bootstrap_switch.spice
 
+* At ngspice's own reltol the trapezoidal steps ring on hold_low by 70 mV, which reads as device voltage.
+.option reltol=1e-4
+
 .control
 set num_threads=1
-save v(vout) v(vin) v(clks) xdut.gate xdut.top xdut.bottom xdut.pgate xdut.discharge_mid i(vsup) v(r0_out) v(r1_out) v(r2_out) v(l0_out) v(l1_out) v(l2_out)
+save v(vout) v(vin) v(clks) xdut.gate i(vsup) v(r0_out) v(r1_out) v(r2_out) v(l0_out) v(l1_out) v(l2_out)
+save v(over_in) v(over_out) v(vdd_over) v(gnd_dut) xover.clks_bar xover.clks_late xover.hold xover.hold_low
+save xover.top xover.bottom xover.gate xover.pgate xover.discharge_mid
 let high = vhigh
 set high = "$&high"
 let half = vhigh/2
@@ -74,21 +94,56 @@ if (t_clks lt 0) | (t_off lt 0)
 end
 echo "switch_off_delay_ns = $&off_delay_ns"
 
-* device stress over the whole run
-let gs_switch = v(xdut.gate) - v(vin)
-let gd_switch = v(xdut.gate) - v(vout)
-let ds_discharge = v(xdut.gate) - v(xdut.discharge_mid)
-let gd_pass = v(xdut.top) - v(xdut.pgate)
-let stress_gs = vecmax(abs(gs_switch))
-let stress_gd = vecmax(abs(gd_switch))
-let stress_discharge = vecmax(abs(ds_discharge))
-let stress_pass = vecmax(abs(gd_pass))
-echo "max_switch_vgs_v = $&stress_gs"
-echo "max_switch_vgd_v = $&stress_gd"
-echo "max_discharge_vds_v = $&stress_discharge"
-echo "max_pass_vgs_v = $&stress_pass"
-let stress = max(max(stress_gs, stress_gd), max(stress_discharge, stress_pass))
-echo "max_device_voltage_v = $&stress"
+* device voltages of xover over the whole run, one line for each pair of nets that a device joins
+let stress_bottom_gate = vecmax(abs(v(xover.bottom) - v(xover.gate)))
+let stress_bottom_hold_low = vecmax(abs(v(xover.bottom) - v(xover.hold_low)))
+let stress_bottom_pgate = vecmax(abs(v(xover.bottom) - v(xover.pgate)))
+let stress_bottom_top = vecmax(abs(v(xover.bottom) - v(xover.top)))
+let stress_bottom_vin = vecmax(abs(v(xover.bottom) - v(over_in)))
+let stress_bottom_vout = vecmax(abs(v(xover.bottom) - v(over_out)))
+let stress_bottom_vss = vecmax(abs(v(xover.bottom) - v(gnd_dut)))
+let stress_clks_clks_bar = vecmax(abs(v(clks) - v(xover.clks_bar)))
+let stress_clks_gate = vecmax(abs(v(clks) - v(xover.gate)))
+let stress_clks_vdd = vecmax(abs(v(clks) - v(vdd_over)))
+let stress_clks_vss = vecmax(abs(v(clks) - v(gnd_dut)))
+let stress_clks_bar_clks_late = vecmax(abs(v(xover.clks_bar) - v(xover.clks_late)))
+let stress_clks_bar_discharge_mid = vecmax(abs(v(xover.clks_bar) - v(xover.discharge_mid)))
+let stress_clks_bar_pgate = vecmax(abs(v(xover.clks_bar) - v(xover.pgate)))
+let stress_clks_bar_vdd = vecmax(abs(v(xover.clks_bar) - v(vdd_over)))
+let stress_clks_bar_vss = vecmax(abs(v(xover.clks_bar) - v(gnd_dut)))
+let stress_clks_late_hold = vecmax(abs(v(xover.clks_late) - v(xover.hold)))
+let stress_clks_late_vdd = vecmax(abs(v(xover.clks_late) - v(vdd_over)))
+let stress_clks_late_vss = vecmax(abs(v(xover.clks_late) - v(gnd_dut)))
+let stress_discharge_mid_gate = vecmax(abs(v(xover.discharge_mid) - v(xover.gate)))
+let stress_discharge_mid_vdd = vecmax(abs(v(xover.discharge_mid) - v(vdd_over)))
+let stress_discharge_mid_vss = vecmax(abs(v(xover.discharge_mid) - v(gnd_dut)))
+let stress_gate_pgate = vecmax(abs(v(xover.gate) - v(xover.pgate)))
+let stress_gate_top = vecmax(abs(v(xover.gate) - v(xover.top)))
+let stress_gate_vdd = vecmax(abs(v(xover.gate) - v(vdd_over)))
+let stress_gate_vin = vecmax(abs(v(xover.gate) - v(over_in)))
+let stress_gate_vout = vecmax(abs(v(xover.gate) - v(over_out)))
+let stress_hold_hold_low = vecmax(abs(v(xover.hold) - v(xover.hold_low)))
+let stress_hold_vdd = vecmax(abs(v(xover.hold) - v(vdd_over)))
+let stress_hold_vss = vecmax(abs(v(xover.hold) - v(gnd_dut)))
+let stress_hold_low_vdd = vecmax(abs(v(xover.hold_low) - v(vdd_over)))
+let stress_hold_low_vss = vecmax(abs(v(xover.hold_low) - v(gnd_dut)))
+let stress_pgate_top = vecmax(abs(v(xover.pgate) - v(xover.top)))
+let stress_top_vdd = vecmax(abs(v(xover.top) - v(vdd_over)))
+let stress_vdd_vss = vecmax(abs(v(vdd_over) - v(gnd_dut)))
+let stress_vin_vout = vecmax(abs(v(over_in) - v(over_out)))
+let max_device_voltage = 0
+foreach pair bottom_gate bottom_hold_low bottom_pgate bottom_top bottom_vin bottom_vout bottom_vss
++ clks_clks_bar clks_gate clks_vdd clks_vss clks_bar_clks_late clks_bar_discharge_mid clks_bar_pgate
++ clks_bar_vdd clks_bar_vss clks_late_hold clks_late_vdd clks_late_vss discharge_mid_gate
++ discharge_mid_vdd discharge_mid_vss gate_pgate gate_top gate_vdd gate_vin gate_vout hold_hold_low
++ hold_vdd hold_vss hold_low_vdd hold_low_vss pgate_top top_vdd vdd_vss vin_vout
+  let value = stress_{$pair}
+  echo "stress_{$pair}_v = $&value"
+  let max_device_voltage = max(max_device_voltage, value)
+end
+echo "max_device_voltage_v = $&max_device_voltage"
+let bottom_min = vecmin(v(xover.bottom))
+echo "bottom_min_v = $&bottom_min"
 
 * sampled sequence against the ideal sample
 set samples = 64

@@ -54,7 +54,14 @@ figures of convert_main here are from that run, and the full CI has not been run
 
 The project's own row sampling_sndr holds a -1 dBFS sine at 0.94 of Nyquist, sampled through
 both bootstrap switches onto the arrays, to the 70 dB of sampling distortion that the SNDR
-budget allows: 86.5 dB at tt, 86.8 dB at ss_cold and 86.7 dB at ff_hot (bench sampling).
+budget allows: 108.8 dB at tt, 96.0 dB at ss_cold and 88.3 dB at ff_hot (bench sampling). The
+row switch_voltage holds the largest voltage across any two terminals of any device of either
+switch, from power-up through the over-range input, to 1.95 V: 1.84 V at tt, 1.76 V at ss_cold
+and 1.92 V at ff_hot (bench switch_stress). Both sets of figures are from `signoff sim` at each
+corner on the hand-written switch of doc/notes/bootstrap_switch-plate-and-discharge.md, which
+replaced the first switch after the CI run above (86.5, 86.8 and 86.7 dB of sampling SNDR, and
+2.92, 2.85 and 2.98 V across its devices). The other figures on this page are from the first
+switch, and the whole-converter benches have not been run on the new one yet.
 
 Figures that the benches print for the design review's findings:
 
@@ -126,7 +133,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
-| scripts/ | the scripts that type out the cdac, comparator, bootstrap switch and clock generator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
+| scripts/ | the scripts that type out the cdac, comparator and clock generator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, code error, settling residual, SNDR, trim search) |
 | char/ | gm/ID and delay sweeps and their tables |
