@@ -23,8 +23,7 @@ generated:
 	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
 	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
 	$(PYTHON) scripts/gen_bootstrap_switch.py out=build/generated/bootstrap_switch.spice
-	$(PYTHON) scripts/gen_clock_generator.py > build/generated/clock_generator.spice
-	for block in cdac comparator bootstrap_switch clock_generator; do \
+	for block in cdac comparator bootstrap_switch; do \
 	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
 	done
 

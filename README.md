@@ -68,6 +68,13 @@ Figures that the benches print for the design review's findings:
 | Measured full scale (±) | 1.158 V | 1.160 V | 1.156 V | convert_dc |
 | Power shares, vdd and vref | 40.9 and 15.4 uW | | | model_agree |
 
+The clock generator was later written by hand around one delay unit, with the one-shot made of two
+instances of that unit. `signoff sim signoff/sar_adc.toml convert_main` on that netlist, one corner at
+a time, gave the codes 47, 357, 622 and 932 at tt as before, and the same unit delay and first strobe
+at all three corners. The one-shot is wider, so the pulse leaves u10 at 2.41 d, 2.49 d and 2.37 d
+(tt, ss_cold, ff_hot), and cmp is held 2.37, 3.28 and 1.81 ns after clkr, with hold margins of 1.69,
+2.32 and 1.25 ns.
+
 At decision 2, `make decision2` (run at tt on commit d8da770, with the comparator as it is now)
 bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
 (dn7), and the code was 767, on the transition between 767 and 768.
@@ -126,7 +133,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
-| scripts/ | the scripts that type out the cdac, comparator, bootstrap switch and clock generator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
+| scripts/ | the scripts that type out the cdac, comparator and bootstrap switch netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, code error, settling residual, SNDR, trim search) |
 | char/ | gm/ID and delay sweeps and their tables |

@@ -11,3 +11,7 @@ The copies did not carry the loads of a real unit. Their second stages had no OR
 ## Fix
 
 Every copy stage now carries a MOS gate load a little wider than a tap inverter (n and p at 0.64/0.15) and the same 1 fF wire estimate as a unit node. W is now 2.17 d at tt, 2.20 d at ss_cold and 2.20 d at ff_hot.
+
+## Later change
+
+The one-shot is now built from two instances of the delay unit itself, as the layout draws it, instead of stages with their own gate loads. With the unit alone w fell to 2.05 d at tt and ss_cold, because the second copy drives only the light NAND input into shot_b. That copy's output now also carries the gates of a next unit, as u10 does. In the clock generator testbench (sim/tb_clock_generator.sp, its comparator stand-in at 0.8, 1.5 and 0.6 ns) w is 2.33 d at tt, 2.33 d at ss_cold and 2.34 d at ff_hot, and the pulse leaves u10 at 2.41 d, 2.53 d and 2.37 d.
