@@ -160,8 +160,11 @@ def find_threshold(decide, centre, span, resolution, points=4, widest=0.2):
     return threshold([low] + inside + [high], decided)
 
 
-def search(decide):
-    """Pick the trim code; decide(vin, code, mode) is one decision of the comparator."""
+def search(decide, lower_modes=True):
+    """Pick the trim code; decide(vin, code, mode) is one decision of the comparator.
+
+    With lower_modes, the chosen code's offset is also found at the lower common modes.
+    """
     before = find_threshold(lambda x: decide(x, CENTRE, 0.6), 0.0, 0.024, 0.003, points=3)
     code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
@@ -173,15 +176,15 @@ def search(decide):
             break
         code += -1 if after > 0 else 1
     modes = [(mode, find_threshold(lambda x: decide(x, code, mode), after, 0.005, 0.005, points=2))
-             for mode in list(COMMON_MODE_BITS)[1:]]
+             for mode in (list(COMMON_MODE_BITS)[1:] if lower_modes else [])]
     return {"code": code, "before": before, "after": after, "modes": modes}
 
 
-def trim(env, name="trim"):
+def trim(env, name="trim", lower_modes=True):
     """The trim search on the sample that signoff set up; returns its figures and the decision count."""
     bench = ComparatorBench(env, name)
     try:
-        result = search(bench.decide)
+        result = search(bench.decide, lower_modes)
     except Exception:
         bench.session.process.kill()
         raise

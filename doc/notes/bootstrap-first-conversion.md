@@ -10,4 +10,11 @@ The bootstrap capacitors charge only while clks is low. A run starts with clks h
 
 ## Fix
 
-Every whole-converter bench (convert_main, convert_dc, model_agree) and every trim ramp now runs one conversion at the first input ahead of the ones it reads. The datasheet states that the first conversion after power-up is not valid.
+The benches first ran one conversion at the first input ahead of the ones they read, which cost a
+whole conversion in every deck. They now start with clks low in the operating point, so the
+bootstrap capacitors start charged, as they are at the end of the low phase of a running clock,
+and clks rises at the start of the run. The first sampling edge is at 250 ns as before. At
+ss_cold, where the first conversion was worst, convert_main gave the same codes (48, 357, 622
+and 931), first strobe, unit delay and narrowest pulse at u10 both ways (signoff sim at
+ss_cold, reltol 3e-4 and trtol 1, the warm-up deck run by hand in /tmp). The datasheet states
+that the first conversion after power-up is not valid.
