@@ -21,8 +21,8 @@ build/sar_logic.spice: build/sar_logic.v scripts/verilog_to_spice.py
 generated:
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
-	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
-	for block in cdac comparator; do \
+	$(PYTHON) scripts/gen_trim_bank.py --out build/generated/trim_bank.spice
+	for block in cdac trim_bank; do \
 	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
 	done
 

@@ -1,20 +1,25 @@
-Clock generator testbench: two conversions with a comparator stand-in and a thermometer of hd flops
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+Clock generator testbench: two conversions driven by the comparator, with a thermometer of hd flops
+* Run from the repository root with ngspice -b sim/tb_clock_generator.sp. For another corner,
+* change tt in the .lib line below to ss_cold or ff_hot; that section of sim/corners.lib sets the
+* models, vsupply and the temperature.
+.lib "sim/corners.lib" tt
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "blocks/clock_generator.spice"
+.include "blocks/comparator.spice"
+.include "blocks/vref_decap.spice"
+.param vdd={vsupply}
 
-* corner
-* ss_cold is section ss with parameters_cap_high and res_high__cap_high after it, 1.71 V,
-* -20 C and tcomp 1.5n; ff_hot is ff with the low files, 1.89 V, 105 C and tcomp 0.6n.
-.param vdd=1.8
-.param tcomp=0.8n
-.temp 27
-
-* supplies
+* supplies, the comparator on its own so that the clock generator's energy can be read
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+vcomparator comparator_supply 0 {vdd}
+rcomparator comparator_supply vdd_cmp 1
 vlogic vddl 0 {vdd}
 vground vss 0 0
+vrefsrc vref_src 0 1.2
+rref vref_src vref_bond 10
+lref vref_bond vref 1n
+xdecap vref vss vref_decap
 
 * sample clock, 2 MHz, first sampling edge at 30 ns
 vclks clks_src 0 pulse({vdd} 0 30n 0.2n 0.2n 249.8n 500n)
@@ -24,9 +29,19 @@ xclks_inv clks vss vss vddl vddl clks_b sky130_fd_sc_hd__inv_1
 * device under test
 x1 clks outp outn rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 eoc clkc cmp clkr done vdd vss clock_generator
 
+* comparator, trim code 16 behind 1 kohm, wired as in sar_core
+xcmp clkc clks inp inn trim0 trim1 trim2 trim3 trim4 outp outn vref vdd_cmp vss comparator
+vtrimhigh trimhigh 0 {vdd}
+rtrim0 trim0 vss 1k
+rtrim1 trim1 vss 1k
+rtrim2 trim2 vss 1k
+rtrim3 trim3 vss 1k
+rtrim4 trimhigh trim4 1k
+cwclkc clkc vss 3f  $ wire estimates of sar_core
+cwoutp outp vss 2.5f
+cwoutn outn vss 2.5f
+
 * next-stage loads, estimates
-* comparator clock input and 40 um of met1
-cclkc clkc vss 30f
 * clkr: ten thermometer flops below plus sar_logic's clock wire, 200 um of met1
 cclkr clkr vss 20f
 * cmp: ten capture flops below plus 50 um of met1
@@ -34,36 +49,31 @@ ccmp cmp vss 5f
 * sar_logic's output register, ten clock pins at about 1 fF
 cdone done vss 10f
 
-* comparator stand-in: outp or outn follows clkc tcomp late, both fall with clkc
-bclkc_copy clkc_copy 0 v=v(clkc)
-rclkc_delay clkc_copy clkc_delay 1k
-cclkc_delay clkc_delay 0 {tcomp/0.693/1k}
-bclkc_late clkc_late 0 v={vdd}*0.5*(1+tanh((v(clkc_delay)-{vdd}/2)*20))
-boutp outp_src 0 v=v(bit)*min(v(clkc_late), v(clkc_copy))
-boutn outn_src 0 v=(1-v(bit))*min(v(clkc_late), v(clkc_copy))
-routp outp_src outp 1k
-routn outn_src outn 1k
-coutp outp vss 2f
-coutn outn vss 2f
+* comparator inputs, 0.5 LSB either way at 0.6 V common mode, in place of the top plates
+* The sign of each decision follows the pattern below, and it changes when the thermometer
+* advances after clkr, as the DAC would. Each side is about 7.9 pF (array, trim and wiring)
+* behind 10 ohm, so it settles within 0.1 ns.
+binp inp_src 0 v=0.6 + 0.585e-3*(2*v(bit) - 1)
+binn inn_src 0 v=0.6 - 0.585e-3*(2*v(bit) - 1)
+rinp inp_src inp 10
+rinn inn_src inn 10
+cinp inp vss 7.9p
+cinn inn vss 7.9p
 
-* decision count from clkc, for the stand-in's bit pattern
-rcount_clock clkc_copy count_clock 50
-xs1 count_clock vddl clks_b vss vss vddl vddl s1 sky130_fd_sc_hd__dfrtp_1
-xs2 count_clock s1 clks_b vss vss vddl vddl s2 sky130_fd_sc_hd__dfrtp_1
-xs3 count_clock s2 clks_b vss vss vddl vddl s3 sky130_fd_sc_hd__dfrtp_1
-xs4 count_clock s3 clks_b vss vss vddl vddl s4 sky130_fd_sc_hd__dfrtp_1
-xs5 count_clock s4 clks_b vss vss vddl vddl s5 sky130_fd_sc_hd__dfrtp_1
-xs6 count_clock s5 clks_b vss vss vddl vddl s6 sky130_fd_sc_hd__dfrtp_1
-xs7 count_clock s6 clks_b vss vss vddl vddl s7 sky130_fd_sc_hd__dfrtp_1
-xs8 count_clock s7 clks_b vss vss vddl vddl s8 sky130_fd_sc_hd__dfrtp_1
-xs9 count_clock s8 clks_b vss vss vddl vddl s9 sky130_fd_sc_hd__dfrtp_1
-xs10 count_clock s9 clks_b vss vss vddl vddl s10 sky130_fd_sc_hd__dfrtp_1
-bindex index 0 v=u(v(s1)-0.9)+u(v(s2)-0.9)+u(v(s3)-0.9)+u(v(s4)-0.9)+u(v(s5)-0.9)+u(v(s6)-0.9)+u(v(s7)-0.9)+u(v(s8)-0.9)+u(v(s9)-0.9)+u(v(s10)-0.9)
-
-* pattern 1011001010 in the first conversion, its complement in the second
-bpattern pattern 0 v=(v(index)<1.5)?1:((v(index)<2.5)?0:((v(index)<3.5)?1:((v(index)<4.5)?1:((v(index)<5.5)?0:((v(index)<6.5)?0:((v(index)<7.5)?1:((v(index)<8.5)?0:((v(index)<9.5)?1:0))))))))
+* decision number from the thermometer, and the pattern 1011001010 in the first conversion,
+* its complement in the second
+bindex index 0 v=u(v(t1)-0.9)+u(v(t2)-0.9)+u(v(t3)-0.9)+u(v(t4)-0.9)+u(v(t5)-0.9)+u(v(t6)-0.9)+u(v(t7)-0.9)+u(v(t8)-0.9)+u(v(t9)-0.9)+u(v(t10)-0.9)
+bpattern pattern 0 v=(v(index)<0.5)?1:((v(index)<1.5)?0:((v(index)<2.5)?1:((v(index)<3.5)?1:((v(index)<4.5)?0:((v(index)<5.5)?0:((v(index)<6.5)?1:((v(index)<7.5)?0:((v(index)<8.5)?1:0))))))))
 vsecond second 0 pwl(0 0 300n 0 300.1n 1)
 bbit bit 0 v=(v(second)>0.5)?(1-v(pattern)):v(pattern)
+
+* step guard
+* While the converter converts, a sine current into a node of its own holds the time step near
+* 30 ps, so that no step runs through the comparator's latch or a unit edge
+* (doc/notes/benches-step-guard.md).
+bguard 0 guard i = (v(clks) < {vdd/2}) * (v(done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
+cguard guard 0 1p
+rguard guard 0 100k
 
 * sar_logic thermometer, reset while clks is high
 xt1 clkr vddl clks_b vss vss vddl vddl t1 sky130_fd_sc_hd__dfrtp_1
@@ -125,6 +135,7 @@ let t_first_min = 1
 let hold_min = 1
 let setup_min = 1
 let last_bit_max = 0
+let valid_max = 0
 let energy_conversion = 0
 let clkr_time = vector(10)
 let capture_errors = 0
@@ -202,8 +213,13 @@ while conversion < 2
     let clkr_time[i - 1] = tr
     let tv = -1
     meas tran tv when v(x1.valid)=$&half rise=$&i from=$&start
-    if tv < 0
+    let tk = -1
+    meas tran tk when v(clkc)=$&half rise=$&i from=$&start
+    if tv < 0 or tk < 0
       let failed = failed + 1
+    end
+    if tv - tk > valid_max
+      let valid_max = tv - tk
     end
     if tr - tv < t_setup_min
       let t_setup_min = tr - tv
@@ -326,6 +342,8 @@ echo "pulse_last_unit_over_d = $&ratio_last"
 echo "t_first_ns = $&t_first_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "t_setup_ns = $&t_setup_ns"
+let valid_ns = valid_max * 1e9
+echo "clkc_to_valid_ns_max = $&valid_ns"
 echo "cmp_setup_to_clkr_ns = $&setup_ns"
 echo "last_bit_ns = $&last_bit_ns"
 echo "energy_per_conversion_pj = $&energy_pj"

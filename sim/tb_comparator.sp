@@ -1,74 +1,88 @@
-Comparator testbench: decision time, trim, kickback, noise estimate, energy
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.param vsupply=1.8
+Comparator testbench: sampled through the bootstrap switches onto the arrays
+* Run from the repository root with ngspice -b sim/tb_comparator.sp. For another corner, change
+* tt in the .lib line below to ss_cold or ff_hot; that section of sim/corners.lib sets the
+* models, vsupply and the temperature.
+.lib "sim/corners.lib" tt
+.include "blocks/bootstrap_switch.spice"
+.include "blocks/cdac.spice"
+.include "blocks/dac_driver.spice"
+.include "blocks/vref_decap.spice"
+.include "blocks/comparator.spice"
+.include "blocks/clock_generator.spice"
 .csparam vhalf={vsupply/2}
 .csparam vhigh={vsupply}
-.temp 27
+.csparam vquarter={vsupply/4}
 
-* supplies
+* supply and reference
 vsup vdd_src 0 {vsupply}
 rsup vdd_src vdd 1 noisy=0
 vvref vref_src 0 1.2
-rvref vref_src vref_r 10 noisy=0
-lvref vref_r vref 1n
-cdecap vref 0 100p  $ stands in for the vref decoupling block
+rvref vref_src vref_bond 10 noisy=0
+lvref vref_bond vref 1n
+xdecap vref 0 vref_decap
 
-* clocks behind 50 ohm
-vclks clks_src 0 pulse({vsupply} 0 2n 0.2n 0.2n 1u 2u)
+* current probes into the comparator's supply pins
+vprobe_vdd vdd vdd_cmp 0
+vprobe_ref vref vref_cmp 0
+
+* sample clock behind 50 ohm, sampling edge at 40 ns
+* It is low in the operating point, so the bootstrap capacitors start charged.
+vclks clks_src 0 pwl(0 0 0.2n {vsupply} 40n {vsupply} 40.2n 0)
 rclks clks_src clks 50 noisy=0
-vclk clk_src 0 pulse(0 {vsupply} 5n 0.2n 0.2n 3n 6n)
-rclk clk_src clk 50 noisy=0
+cwclks clks 0 20f  $ wire estimate of the top level
 
-* DAC-like inputs, sampled through 500 ohm and held while clks is low
+* comparator clock in place of clkc, behind 50 ohm
+vclk clk_src 0 pwl(0 0 50n 0 50.2n {vsupply} 56.2n {vsupply} 56.4n 0)
+rclk clk_src clk 50 noisy=0
+cwclk clk 0 3f  $ wire estimate of sar_core
+
+* differential input about vcm, each side behind 500 ohm
 vcm cm 0 0.6
 vhp src_p cm dc 0 ac 1
 vhn src_n cm dc 0
-rinp src_p sw_p 500 noisy=0
-rinn src_n sw_n 500 noisy=0
-ssamp_p sw_p inp clks 0 sample
-ssamp_n sw_n inn clks 0 sample
-rbypass_p sw_p inp 1e15 noisy=0  $ closed for .noise only
-rbypass_n sw_n inn 1e15 noisy=0
-.model sample sw vt=0.9 vh=0.05 ron=1 roff=1e13
-* DAC top plates, 512 kit units of 2.6 um each (7.74 pF), so that the trim shift is the
-* same capacitor ratio as in the converter at every corner
-.subckt dac_eight top bottom
-xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-.ends dac_eight
-.subckt dac_sixtyfour top bottom
-xe0 top bottom dac_eight
-xe1 top bottom dac_eight
-xe2 top bottom dac_eight
-xe3 top bottom dac_eight
-xe4 top bottom dac_eight
-xe5 top bottom dac_eight
-xe6 top bottom dac_eight
-xe7 top bottom dac_eight
-.ends dac_sixtyfour
-.subckt dac_side top bottom
-xs0 top bottom dac_sixtyfour
-xs1 top bottom dac_sixtyfour
-xs2 top bottom dac_sixtyfour
-xs3 top bottom dac_sixtyfour
-xs4 top bottom dac_sixtyfour
-xs5 top bottom dac_sixtyfour
-xs6 top bottom dac_sixtyfour
-xs7 top bottom dac_sixtyfour
-.ends dac_side
-xdac_p dac_top_p 0 dac_side
-xdac_n dac_top_n 0 dac_side
-rdac_p inp dac_top_p 1m noisy=0  $ opened for .noise only
-rdac_n inn dac_top_n 1m noisy=0
+rinp src_p vinp 500 noisy=0
+rinn src_n vinn 500 noisy=0
 
-* trim code behind 1 kohm
+* sampling switches, arrays and their drivers
+xswp vinp topp clks vdd 0 bootstrap_switch
+xswn vinn topn clks vdd 0 bootstrap_switch
+xdacp topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 cdac
+xdacn topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 cdac
+xdrvp dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0 dac_driver
+xdrvn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 dac_driver
+
+* driver inputs in place of sar_logic, behind 200 ohm
+* Bits raised on both sides 1 ns after the sampling edge take the top plates to the lower
+* common modes, as the conversion does.
+vdrive8 drive8 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive7 drive7 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive6 drive6 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive5 drive5 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive4 drive4 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive3 drive3 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive2 drive2 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive1 drive1 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+vdrive0 drive0 0 pulse(0 0 41.2n 0.2n 0.2n 1u 2u)
+rdp8 drive8 dp8 200 noisy=0
+rdn8 drive8 dn8 200 noisy=0
+rdp7 drive7 dp7 200 noisy=0
+rdn7 drive7 dn7 200 noisy=0
+rdp6 drive6 dp6 200 noisy=0
+rdn6 drive6 dn6 200 noisy=0
+rdp5 drive5 dp5 200 noisy=0
+rdn5 drive5 dn5 200 noisy=0
+rdp4 drive4 dp4 200 noisy=0
+rdn4 drive4 dn4 200 noisy=0
+rdp3 drive3 dp3 200 noisy=0
+rdn3 drive3 dn3 200 noisy=0
+rdp2 drive2 dp2 200 noisy=0
+rdn2 drive2 dn2 200 noisy=0
+rdp1 drive1 dp1 200 noisy=0
+rdn1 drive1 dn1 200 noisy=0
+rdp0 drive0 dp0 200 noisy=0
+rdn0 drive0 dn0 200 noisy=0
+
+* trim code behind 1 kohm, 16 unless the trim search below sets it
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -80,38 +94,69 @@ rt2 t2 trim2 1k noisy=0
 rt3 t3 trim3 1k noisy=0
 rt4 t4 trim4 1k noisy=0
 
-xdut clk clks inp inn trim0 trim1 trim2 trim3 trim4 outp outn vref vdd 0 comparator
+xdut clk clks topp topn trim0 trim1 trim2 trim3 trim4 outp outn vref_cmp vdd_cmp 0 comparator
 
-* decision latch of the clock generator as the load
-xlatch_p outp set_bar 0 0 vdd vdd set sky130_fd_sc_hd__nor2_1
-xlatch_n outn set 0 0 vdd vdd set_bar sky130_fd_sc_hd__nor2_1
-cload_p outp 0 17f  $ rest of the latch input and 60 um of route
-cload_n outn 0 17f
+* next stage, the clock generator with its chain in reset and eoc high, so clkc stays low
+cwoutp outp 0 2.5f  $ wire estimates of sar_core
+cwoutn outn 0 2.5f
+xnext clks outp outn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd clkc_next cmp clkr done vdd 0 clock_generator
+cclkc_next clkc_next 0 3f
+ccmp cmp 0 20f
+cclkr clkr 0 40f
+cdone done 0 4f
 
-* preamplifier bias for .noise only, open in transient
+* step guard
+* While clks is low, a sine current into a node of its own holds the time step near 30 ps, so
+* that no step runs through the latch's regeneration (doc/notes/benches-step-guard.md).
+bguard 0 guard i = (v(clks) < {vsupply/2}) * 1m * sin(1.5708e+10 * time)
+cguard guard 0 1p
+rguard guard 0 100k
+
+* for .noise only: the bypass holds the top plates at the source, and the 1 H chokes hold the
+* integrating nodes at their bias while passing the noise. Both are as good as open in the
+* transient.
+rbypass_p src_p topp 1e15 noisy=0
+rbypass_n src_n topn 1e15 noisy=0
 lbias_p xdut.intp bias_int 1
 lbias_n xdut.intn bias_int 1
 vbias bias_int 0 0
 
-.include blocks/comparator.spice
-
 .control
 set num_threads=1
-save v(clk) v(clks) v(inp) v(inn) v(outp) v(outn) v(xdut.strobe_bar) v(xdut.intp) v(xdut.intn) v(xdut.plate_p4) i(vsup) i(vvref)
 let high = vhigh
 let half = vhalf
+let quarter = vquarter
 set half = "$&half"
 set high = "$&high"
+set quarter = "$&quarter"
+set saves = ( v(clk) v(clks) v(topp) v(topn) v(outp) v(outn) v(xdut.strobe_bar) v(xdut.intp) v(xdut.latp) v(xdut.latn) v(xdut.plate_p4) i(vprobe_vdd) i(vprobe_ref) )
+save $saves
 
 * decision time and kickback at +-0.5 LSB, four common modes
 set worst_td = 0
 set worst_kick = 0
 set worst_peak = 0
 set worst_noise = 0
-set tint_now = -1
-set sign = pos
 foreach cmmv 600 300 75 10
-  alter vcm dc = $cmmv*1e-3
+  foreach bit 2 3 4 5 6 7
+    alter @vdrive{$bit}[pulse] = [ 0 0 41.2n 0.2n 0.2n 1u 2u ]
+  end
+  set grounded = ( none )
+  if $cmmv = 300
+    set grounded = ( 7 )
+  end
+  if $cmmv = 75
+    set grounded = ( 7 6 5 )
+  end
+  if $cmmv = 10
+    set grounded = ( 7 6 5 4 3 2 )
+  end
+  if $cmmv < 600
+    foreach bit $grounded
+      alter @vdrive{$bit}[pulse] = [ 0 $high 41.2n 0.2n 0.2n 1u 2u ]
+    end
+  end
+
   foreach polarity 1 -1
     if $polarity = 1
       set sign = pos
@@ -122,34 +167,47 @@ foreach cmmv 600 300 75 10
       alter vhp dc = -0.585e-3
       alter vhn dc = 0.585e-3
     end
-    tran 5p 14n
+    tran 0.1n 60n
     let tclk = -1
+    let tclkfall = -1
     let tup = -1
     let tun = -1
     let tsb = -1
     let tint = -1
+    let tlatp = -1
+    let tlatn = -1
     meas tran tclk when v(clk)=$half rise=1
+    meas tran tclkfall when v(clk)=$half fall=1
     meas tran tup when v(outp)=$half rise=1
     meas tran tun when v(outn)=$half rise=1
     meas tran tsb when v(xdut.strobe_bar)=$half fall=1
     meas tran tint when v(xdut.intp)=$half rise=1
-    let vdiff = v(inp) - v(inn)
-    let vd_before = 0
+    meas tran tlatp when v(xdut.latp)=$half fall=1
+    meas tran tlatn when v(xdut.latn)=$half fall=1
+    let tbefore = tclk - 0.1n
+    let tafter = tclkfall + 3n
+    let vdiff = v(topp) - v(topn)
+    let vmode = (v(topp) + v(topn))/2
+    let vd_before = 1
     let vd_after = 1
     let vd_max = 1
     let vd_min = -1
-    meas tran vd_before find vdiff at=4.9n
-    meas tran vd_after find vdiff at=10.9n
-    meas tran vd_max max vdiff from=5n to=8.2n
-    meas tran vd_min min vdiff from=5n to=8.2n
+    let mode = -1
+    meas tran vd_before find vdiff at=$&tbefore
+    meas tran mode find vmode at=$&tbefore
+    meas tran vd_after find vdiff at=$&tafter
+    meas tran vd_max max vdiff from=$&tbefore to=$&tafter
+    meas tran vd_min min vdiff from=$&tbefore to=$&tafter
     if $polarity = 1
       let tdec = tup - tclk
-      let good = (tclk gt 0) & (tup gt 0) & (tun lt 0) & (tsb gt 0) & (tint gt 0)
+      let tcommit = tlatn
+      let good = (tclk gt 0) & (tclkfall gt 0) & (tup gt 0) & (tun lt 0) & (tsb gt 0) & (tint gt 0) & (tlatn gt 0) & (tlatp lt 0)
     else
       let tdec = tun - tclk
-      let good = (tclk gt 0) & (tun gt 0) & (tup lt 0) & (tsb gt 0) & (tint gt 0)
+      let tcommit = tlatp
+      let good = (tclk gt 0) & (tclkfall gt 0) & (tun gt 0) & (tup lt 0) & (tsb gt 0) & (tint gt 0) & (tlatp gt 0) & (tlatn lt 0)
     end
-    if (vd_after gt 0.5) | (vd_max gt 0.5) | (vd_min lt -0.5)
+    if (abs(vd_before) gt 0.5) | (abs(vd_after) gt 0.5) | (vd_max gt 0.5) | (vd_min lt -0.5) | (mode lt 0)
       echo "kickback_read_failed_{$sign}_cm$cmmv = 1"
     end
     if good = 0
@@ -157,14 +215,25 @@ foreach cmmv 600 300 75 10
       let tdec = 1
     end
     let tdec_ns = tdec*1e9
+    let tcommit_ns = (tcommit - tsb)*1e9
     let tint_ns = (tint - tsb)*1e9
+    let held_mv = vd_before*1e3
     let kick = abs(vd_after - vd_before)*1e3
     let peak = max(abs(vd_max - vd_before), abs(vd_min - vd_before))*1e3
+    echo "input_held_mv_cm{$cmmv}_$sign = $&held_mv"
     echo "t_decision_ns_cm{$cmmv}_$sign = $&tdec_ns"
     echo "kickback_mv_cm{$cmmv}_$sign = $&kick"
     echo "kickback_peak_mv_cm{$cmmv}_$sign = $&peak"
     if $polarity = 1
-      set tint_now = "$&tint_ns"
+      let tnoise_ns = tcommit_ns
+      if tint_ns lt tcommit_ns
+        let tnoise_ns = tint_ns
+      end
+      set tint_now = "$&tnoise_ns"
+      set mode_now = "$&mode"
+      echo "common_mode_v_cm$cmmv = $&mode"
+      echo "latch_commit_ns_cm$cmmv = $&tcommit_ns"
+      echo "preamp_half_swing_ns_cm$cmmv = $&tint_ns"
     end
     if tdec_ns gt $worst_td
       set worst_td = "$&tdec_ns"
@@ -179,18 +248,20 @@ foreach cmmv 600 300 75 10
   end
 
   * input-referred noise, an estimate from .noise
-  * The preamplifier is held at its integrating point (strobe on, integrating nodes at
-  * 0.45 V through 1 H, DAC load removed so that the source reaches the gates) and its
-  * input noise density is weighted by sinc^2 of the integration time measured above.
-  alter @vclks[pulse] = [ 0 0 1u 0.2n 0.2n 1u 2u ]
-  alter @vclk[pulse] = [ $high $high 1u 0.2n 0.2n 1u 2u ]
+  * The preamplifier is held at its integrating point: strobe on, integrating nodes at vsupply/4
+  * through the chokes, top plates at this common mode through the bypass. Its input noise
+  * density is weighted by sinc^2 of the integration time measured above. That is the time from
+  * strobe_bar falling to the latch committing (a latch node through vsupply/2) or to intp
+  * reaching vsupply/2, whichever comes first, so that the estimate errs high. The latch's own
+  * noise is left out.
+  alter @vclks[pwl] = [ 0 0 1u 0 ]
+  alter @vclk[pwl] = [ 0 $high 1u $high ]
   alter rbypass_p = 1
   alter rbypass_n = 1
-  alter vbias dc = 0.45
+  alter vbias dc = $quarter
+  alter vcm dc = $mode_now
   alter vhp dc = 0
   alter vhn dc = 0
-  alter rdac_p = 1e12
-  alter rdac_n = 1e12
   save all
   noise v(xdut.intp, xdut.intn) vhp dec 50 1e4 1e11
   setplot previous
@@ -202,43 +273,43 @@ foreach cmmv 600 300 75 10
   let n = length(f)
   let segments = (density[1,n-1] + density[0,n-2])*(f[1,n-1] - f[0,n-2])/2
   let sigma_mv = sqrt(mean(segments)*length(segments))*1e3
-  if length(f) lt 100
+  if (length(f) lt 351) | (tw le 0)
     echo "noise_analysis_failed_cm$cmmv = 1"
   end
-  let white = inoise_spectrum[n-100]*1e9
-  let tail_ua = 0
+  let white = inoise_spectrum[200]*1e9
   echo "noise_integration_ns_cm$cmmv = $tint_now"
-  echo "noise_density_nv_rthz_cm$cmmv = $&white"
+  echo "noise_density_nv_rthz_100mhz_cm$cmmv = $&white"
   echo "noise_estimate_mv_rms_cm$cmmv = $&sigma_mv"
   if sigma_mv gt $worst_noise
     set worst_noise = "$&sigma_mv"
   end
   destroy all
-  alter @vclks[pulse] = [ $high 0 2n 0.2n 0.2n 1u 2u ]
-  alter @vclk[pulse] = [ 0 $high 5n 0.2n 0.2n 3n 6n ]
+  alter @vclks[pwl] = [ 0 0 0.2n $high 40n $high 40.2n 0 ]
+  alter @vclk[pwl] = [ 0 0 50n 0 50.2n $high 56.2n $high 56.4n 0 ]
   alter rbypass_p = 1e15
   alter rbypass_n = 1e15
   alter vbias dc = 0
-  alter rdac_p = 1m
-  alter rdac_n = 1m
-  save v(clk) v(clks) v(inp) v(inn) v(outp) v(outn) v(xdut.strobe_bar) v(xdut.intp) v(xdut.intn) v(xdut.plate_p4) i(vsup) i(vvref)
+  alter vcm dc = 0.6
+  save $saves
+end
+foreach bit 2 3 4 5 6 7
+  alter @vdrive{$bit}[pulse] = [ 0 0 41.2n 0.2n 0.2n 1u 2u ]
 end
 echo "t_decision_ns_worst = $worst_td"
 echo "kickback_mv_worst = $worst_kick"
 echo "kickback_peak_mv_worst = $worst_peak"
 echo "noise_estimate_mv_rms_worst = $worst_noise"
 
-* first decision, strobe at the sampling edge
-alter vcm dc = 0.6
+* first decision, clk raised at the sampling edge
 alter vhp dc = 0.585e-3
 alter vhn dc = -0.585e-3
-alter @vclk[pulse] = [ 0 $high 2n 0.2n 0.2n 3n 6n ]
-tran 5p 10n
+alter @vclk[pwl] = [ 0 0 40n 0 40.2n $high 46.2n $high 46.4n 0 ]
+tran 0.1n 48n
 let tclks = -1
 let tfirst = -1
+let tplate = -1
 meas tran tclks when v(clks)=$half fall=1
 meas tran tfirst when v(outp)=$half rise=1
-let tplate = -1
 meas tran tplate when v(xdut.plate_p4)=0.6 fall=1
 let tmsb = (tfirst - tclks)*1e9
 let ttrim = (tplate - tclks)*1e9
@@ -249,10 +320,9 @@ end
 echo "t_trim_plates_from_clks_ns = $&ttrim"
 echo "t_first_decision_from_clks_ns = $&tmsb"
 destroy all
-alter @vclk[pulse] = [ 0 $high 5n 0.2n 0.2n 3n 6n ]
+alter @vclk[pwl] = [ 0 0 50n 0 50.2n $high 56.2n $high 56.4n 0 ]
 
 * trim shift, threshold found by bisection at codes 0, 16 and 31
-alter vcm dc = 0.6
 foreach code 0 16 31
   if $code = 0
     set bits = ( 0 0 0 0 0 )
@@ -275,11 +345,11 @@ foreach code 0 16 31
     let mid = ($low_mv + $high_mv)/2
     alter vhp dc = mid*0.5e-3
     alter vhn dc = -mid*0.5e-3
-    tran 5p 8n
+    tran 0.1n 56n
     let vop = -10
     let von = -10
-    meas tran vop find v(outp) at=7.5n
-    meas tran von find v(outn) at=7.5n
+    meas tran vop find v(outp) at=55.5n
+    meas tran von find v(outn) at=55.5n
     if (vop lt -5) | (von lt -5)
       echo "trim_bisection_failed_code$code = 1"
     end
@@ -308,43 +378,56 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = $high
 
-* energy of one sample and ten decisions, then idle current
-alter vcm dc = 0.3
+* energy of one sample and ten decisions at 0.3 V common mode, then idle power
+* Clks rises again at 96 ns and bit 7 is released with it, as the logic's reset does. The window
+* from 30 to 150 ns takes in both clks edges and the top plates' return to the input, and the
+* idle power is taken after it, with clks high and clk low.
 alter vhp dc = 0.585e-3
 alter vhn dc = -0.585e-3
-alter @vclks[pulse] = [ $high 0 2n 0.2n 0.2n 51.5n 1u ]
-alter @vclk[pulse] = [ 0 $high 5n 0.2n 0.2n 2.3n 5n ]
-tran 10p 60n
-let pvdd = -i(vsup)*$high
-let pref = -i(vvref)*1.2
+alter @vdrive7[pulse] = [ 0 $high 41.2n 0.2n 0.2n 54.6n 1u ]
+alter @vclks[pwl] = [ 0 0 0.2n $high 40n $high 40.2n 0 96n 0 96.2n $high ]
+set points = ( 0 0 )
+let k = 0
+while k < 10
+  let rise = 45e-9 + k*5e-9
+  let top = rise + 0.2e-9
+  let fall = rise + 2.5e-9
+  let bottom = fall + 0.2e-9
+  set points = ( $points $&rise 0 $&top $high $&fall $high $&bottom 0 )
+  let k = k + 1
+end
+alter @vclk[pwl] = [ $points ]
+tran 0.1n 200n
+let pvdd = i(vprobe_vdd)*$high
+let pref = i(vprobe_ref)*1.2
 let evdd = -1
 let eref = -1
 let pidle = -1
-meas tran evdd integ pvdd from=0 to=60n
-meas tran eref integ pref from=0 to=60n
-let e_conv = evdd + eref
-if (evdd lt 0) | (eref lt -1e-12)
+meas tran evdd integ pvdd from=30n to=150n
+meas tran eref integ pref from=30n to=150n
+meas tran pidle avg pvdd from=150n to=200n
+let pidle_ref = 0
+meas tran pidle_ref avg pref from=150n to=200n
+let tenth = -1
+let eleventh = -1
+meas tran tenth when v(outp)=$half rise=10
+meas tran eleventh when v(outp)=$half rise=11
+if (evdd le 0) | (eref lt -1e-12) | (pidle lt 0) | (tenth lt 0) | (eleventh gt 0)
   echo "energy_measure_failed = 1"
 end
-set e_conv = "$&e_conv"
-destroy all
-alter @vclks[pulse] = [ $high $high 1u 0.2n 0.2n 1u 2u ]
-alter @vclk[pulse] = [ 0 0 1u 0.2n 0.2n 1u 2u ]
-tran 10p 20n
-let pidle = -1
-let pvdd = -i(vsup)*$high - i(vvref)*1.2
-meas tran pidle avg pvdd from=10n to=20n
-let e_decision_fj = $e_conv/10*1e15
-let power_uw = ($e_conv*2e6 + pidle*(500n - 60n)*2e6)*1e6
-let pidle_uw = pidle*1e6
-let e_conv_fj = $e_conv*1e15
+let e_conv = evdd + eref
+let p_idle = pidle + pidle_ref
+let e_decision_fj = e_conv/10*1e15
+let power_uw = (e_conv + p_idle*(500n - 120n))*2e6*1e6
+let p_idle_uw = p_idle*1e6
+let e_conv_fj = e_conv*1e15
+let e_ref_fj = eref*1e15
 echo "energy_per_conversion_fj = $&e_conv_fj"
+echo "energy_from_vref_fj = $&e_ref_fj"
 echo "energy_per_decision_fj = $&e_decision_fj"
-echo "idle_power_uw = $&pidle_uw"
+echo "idle_power_uw = $&p_idle_uw"
 echo "power_2msps_uw = $&power_uw"
 destroy all
-alter @vclks[pulse] = [ $high 0 2n 0.2n 0.2n 1u 2u ]
-alter @vclk[pulse] = [ 0 $high 5n 0.2n 0.2n 3n 6n ]
 
 .endc
 .end

@@ -130,6 +130,8 @@ the best a run can end in is SIGNOFF OPEN.
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
+The comparator and clock generator testbenches run at tt, and their `.lib` line takes ss_cold or
+ff_hot instead (sim/corners.lib sets the models, supply and temperature of each corner).
 `python3 sim/comparator_offset.py --corner ss_cold` gives the comparator's offset over 20
 mismatch seeds.
 The sizing tables in char/ come from `python3 char/sweep.py`.
@@ -140,7 +142,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
-| scripts/ | the scripts that type out the cdac and comparator netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
+| scripts/ | the scripts that type out the cdac and trim bank netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, conversion reader, code error, settling residual, SNDR, supply power, trim search) |
 | char/ | gm/ID and delay sweeps and their tables |

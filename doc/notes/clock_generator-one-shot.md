@@ -14,4 +14,4 @@ Every copy stage now carries a MOS gate load a little wider than a tap inverter 
 
 ## Later change
 
-The one-shot is now built from two instances of the delay unit itself, as the layout draws it, instead of stages with their own gate loads. With the unit alone w fell to 2.05 d at tt and ss_cold, because the second copy drives only the light NAND input into shot_b. That copy's output now also carries the gates of a next unit, as u10 does. In the clock generator testbench (sim/tb_clock_generator.sp, its comparator stand-in at 0.8, 1.5 and 0.6 ns) w is 2.33 d at tt, 2.33 d at ss_cold and 2.34 d at ff_hot, and the pulse leaves u10 at 2.41 d, 2.53 d and 2.37 d.
+The one-shot is now built from two instances of the delay unit itself, as the layout draws it, instead of stages with their own gate loads. With the unit alone w fell to 2.05 d at tt and ss_cold, because the second copy drives only the light NAND input into shot_b. That copy's output now also carries the gates of a next unit, as u10 does. In the clock generator testbench, driven by the comparator itself (`ngspice -b sim/tb_clock_generator.sp` at tt, ss_cold and ff_hot), w is 2.33 d, 2.35 d and 2.35 d, and the pulse leaves u10 at 2.42 d, 2.49 d and 2.40 d.

@@ -2,11 +2,11 @@
 
 ## What failed
 
-The clock generator draws 9.7 pJ a conversion at tt, 19.5 uW at 2 MS/s, against a budget of about 10 uW. It is 16.6 uW at ss_cold and 26.9 uW at ff_hot, where 1.6 uA of the supply current (3.1 uW) is leakage, measured while clks is high. The figure covers one full clks period and includes the charge into the bench loads on clkc, clkr and cmp.
+The clock generator draws 9.08 pJ a conversion at tt, 18.2 uW at 2 MS/s, against a budget of about 10 uW. It is 15.6 uW at ss_cold and 25.9 uW at ff_hot. These figures are from `ngspice -b sim/tb_clock_generator.sp` at each corner, with the comparator driving the clock generator and loading clkc. They cover one full clks period and include the charge into the comparator's clock input and into the bench loads on clkr and cmp.
 
 ## Cause
 
-A run with each group of devices on its own supply split the 9.75 pJ of a version with L 0.4 um units (otherwise the same circuit) at tt as follows.
+A run with each group of devices on its own supply split the 9.75 pJ of a version with L 0.4 um units (otherwise the same circuit) at tt as follows. It was made in the earlier form of the testbench, with a comparator stand-in and 30 fF on clkc.
 
 | Group | Energy (pJ) |
 |---|---|
@@ -18,7 +18,7 @@ A run with each group of devices on its own supply split the 9.75 pJ of a versio
 | Decision latch, set detect and cmp driver | 1.09 |
 | Latch clear and the late copy of clks | 0.52 |
 
-The units come in at their budget of about 58 fJ a pass. The budget leaves out the next-stage loads, and charging clkr (about 40 fF with the ten thermometer clocks) and clkc (30 fF) ten times a conversion costs about 2.4 pJ, or 5 uW, by itself. The one-shot and the OR taps cost about as much again.
+The units come in at their budget of about 58 fJ a pass. The budget leaves out the next-stage loads, and charging clkr (about 40 fF with the ten thermometer clocks) ten times a conversion costs about 1.3 pJ, or 2.6 uW, by itself. The one-shot and the OR taps cost about as much again.
 
 ## Status
 

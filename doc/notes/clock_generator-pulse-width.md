@@ -12,4 +12,4 @@ While looking for a circuit cause we also found that the units drove the busy OR
 
 ## Fix
 
-The bench sets `option trtol=1`, which gives the same widths as the 10 ps run within about 10 ps, in a quarter of the run time. Each unit output now reaches the OR through a minimum tap inverter, and the busy OR is NAND4, NAND4 and NAND3 into a NOR3. The first stage of every unit carries a replica of the tap inverter and its NAND-input load. At tt the pulse leaves u10 at 2.2 d.
+The bench sets `option trtol=1`, which gives the same widths as the 10 ps run within about 10 ps, in a quarter of the run time. Each unit output now reaches the OR through a minimum tap inverter, and the busy OR is NAND4, NAND4 and NAND3 into a NOR3. The first stage of every unit carries a replica of the tap inverter and its NAND-input load. The widths that the bench gives now are in doc/notes/clock_generator-one-shot.md.

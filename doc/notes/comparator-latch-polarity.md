@@ -20,4 +20,4 @@ The pull-ups are 1 um and the latch tail 0.5 um, so the latch nodes stay close t
 | ss_cold | 0.01 V | correct, 0.90 ns | correct, 0.90 ns |
 | tt | 0.6 V | correct, 0.78 ns | correct, 0.79 ns |
 
-The extra inverter costs about 10 ps at tt (0.78 to 0.79 ns), because the latch cannot resolve before the pull-ups turn off anyway.
+The extra inverter costs about 10 ps at tt (0.78 to 0.79 ns), because the latch cannot resolve before the pull-ups turn off anyway. These figures are from the comparator testbench of the time, which sampled through ideal switches, on the comparator before it was resized for mismatch.

@@ -14,9 +14,9 @@ Narrowing the latch tail alone made it worse, and widening the pull-ups helped o
 
 The input pair is 36/0.3 in 12 fingers, the tail 2/0.3, the pull-ups 6/0.3, and all four latch devices 2/0.3. Over 20 seeds of sim/comparator_offset.py at 0.6 V common mode the offset sigma is now 4.9 mV at tt, 5.9 mV at ss_cold and 4.6 mV at ff_hot, with no seed outside ±40 mV. At 0.3 V and 0.01 V common mode (eight seeds, tt) the offsets move by 1 mV at most. The trim range of about ±25 mV covers four sigma at ss_cold.
 
-The cost is speed and energy. In sim/tb_comparator.sp at tt the decision at 0.5 LSB went from 0.79 ns to 1.46 ns at 0.6 V common mode, the power at 2 MS/s from 8.2 uW to 15.1 uW, and the noise estimate fell from 0.34 mV to 0.19 mV. The pair adds about 60 fF of gate capacitance to each top plate.
+The cost is speed and energy. The first cut decided at 0.5 LSB in 0.79 ns at tt and 0.6 V common mode and drew 8.2 uW at 2 MS/s, both in the comparator testbench of the time, which sampled through ideal switches. Sampled through the bootstrap switches onto the arrays (`ngspice -b sim/tb_comparator.sp` at tt), the comparator as it is now decides in 1.45 ns, draws 14.0 uW and has a noise estimate of 0.16 mV. The pair adds about 60 fF of gate capacitance to each top plate.
 
 | Version | Offset sigma, tt (20 seeds) | Decision at 0.5 LSB, tt | Power, tt |
 |---|---|---|---|
-| First cut | beyond ±400 mV on 4 of 4 seeds | 0.79 ns | 8.2 uW |
-| As released | 4.9 mV | 1.46 ns | 15.1 uW |
+| First cut (earlier testbench) | beyond ±400 mV on 4 of 4 seeds | 0.79 ns | 8.2 uW |
+| As released | 4.9 mV | 1.45 ns | 14.0 uW |

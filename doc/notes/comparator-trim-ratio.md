@@ -10,10 +10,10 @@ The kit's MIM model adds a corner-dependent edge term to each side of a plate (0
 
 ## Fix
 
-The testbench now builds each DAC top plate from 512 kit units of 2.6 um, the same units the DAC uses. The ratio of the unit trim capacitor to a DAC unit, (1.47 + e)² / (2.6 + e)² for edge term e, then moves by about ±5% over the capacitor corners, and the bench shows the same. We did not change the trim unit to the DAC unit size because that would triple the step.
+The testbench now samples onto the arrays themselves (blocks/cdac.spice), which are built of 2.6 um kit units. The ratio of the unit trim capacitor to a DAC unit, (1.47 + e)² / (2.6 + e)² for edge term e, then moves by about ±5% over the capacitor corners, and the bench shows the same. We did not change the trim unit to the DAC unit size because that would triple the step.
 
-| Corner | Trim step (mV) |
+| Corner | Trim step (mV), `ngspice -b sim/tb_comparator.sp` |
 |---|---|
-| tt | 1.59 |
-| ss_cold (high capacitance) | 1.66 |
-| ff_hot (low capacitance) | 1.51 |
+| tt | 1.57 |
+| ss_cold (high capacitance) | 1.65 |
+| ff_hot (low capacitance) | 1.49 |
