@@ -51,13 +51,13 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
 * step guard: while the converter converts, a sine on a node of its own holds the time step near
-* 30 ps, so that no step runs through a latch's regeneration; elsewhere ngspice's own tolerances
-* (doc/notes/benches-step-guard.md, and GUARD_HZ in dsar/spice.py)
+* 30 ps, so that no step runs through a latch's regeneration (doc/notes/benches-step-guard.md;
+* the frequency and reltol are GUARD_HZ and RELTOL in dsar/spice.py)
 bguard 0 guard i = (v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
 cguard guard 0 1p
 rguard guard 0 100k
 
-.option klu
+.option klu reltol=3e-4
 .tran 5n 2010n
 .control
 set num_threads=1

@@ -72,8 +72,11 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
 # Step guard. While the comparator's latch is still near balance, ngspice's error control lets
 # its step grow to a few tenths of a nanosecond, and one such step through the regeneration can
 # flip a decision or step over a whole strobe. While the converter converts, a sine on a node of
-# its own, which nothing else touches, holds the step near 30 ps, so the rest of the period runs
-# at ngspice's own tolerances (doc/notes/benches-step-guard.md).
+# its own, which nothing else touches, holds the step near 30 ps, and the rest of the period
+# runs at ngspice's own truncation tolerance. Reltol stays at 3e-4, because at 1e-3 the top
+# plates are solved only to about 0.3 mV and codes near a transition moved by one LSB
+# (doc/notes/benches-step-guard.md).
+RELTOL = 3e-4
 GUARD_HZ = 2.5e9
 CONVERTING = "(v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2})"
 
@@ -87,12 +90,9 @@ def step_guard(active):
             "cguard guard 0 1p\nrguard guard 0 100k\n")
 
 
-def run(env, name, body, saves, stop_ns, step_ns=5, reltol=None):
-    """Write and run one deck in the bench folder; return its waveforms.
-
-    reltol=None keeps ngspice's own; the step guard in the body sets the step where it matters.
-    """
-    options = "klu" + (f" reltol={reltol:g}" if reltol else "")
+def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):
+    """Write and run one deck in the bench folder; return its waveforms."""
+    options = f"klu reltol={reltol:g}"
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"

@@ -18,7 +18,7 @@ TRIM_STEP = 1.6e-3
 TRACK_NS = 40.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
-OPTIONS = "klu"
+OPTIONS = f"klu reltol={spice.RELTOL:g}"
 SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)"]
 
 

@@ -30,67 +30,76 @@ one ln 2 less settling for each later bit.
 Every figure below is from the schematic (transistors with estimated wire loads, the SAR
 register on the kit's cell transistors). None is from an extracted layout yet, and none from
 the model, which is not written yet. Unless a row says otherwise, the figures are from the CI
-run of commit a2953e4 (`signoff run signoff/sar_adc.toml`, 2026-12-25), at the corners of the
-specification: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff,
-1.89 V, 105 C, low R and C).
+run of commit 65e8b86 (`.ci/run` on a clean clone, `signoff run signoff/sar_adc.toml`,
+2026-12-25), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C,
+high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error, four DC inputs (main_tt, main_corners) | at most 2 LSB | 0.23 LSB | 0.05 LSB | 0.09 LSB | convert_main |
-| Code error, eight DC inputs after trim (dc_linearity) | at most 2 LSB | 0.40 LSB | 0.42 LSB | 0.26 LSB | convert_dc |
-| Last bit after the sampling edge (last_bit) | at most 250 ns | 65.7 ns | 90.3 ns | 51.1 ns | convert_dc |
-| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.066 LSB | 0.035 LSB | 0.127 LSB | dac_settle |
-| Offset after trim, 20 samples (comp_offset) | within ±1.5 mV | -0.71 to +0.80 mV | -0.71 to +0.71 mV | -0.71 to +0.80 mV | comp_trim |
-| Offset sigma before trim, 20 samples (comp_sigma, reported) | none | 4.01 mV | 4.44 mV | 3.53 mV | comp_trim |
-| Power from vdd and vref (power) | at most 65 uW | 56.3 uW | | | model_agree |
+| Code error, four DC inputs (main_tt, main_corners) | at most 2 LSB | 0.23 LSB | 0.05 LSB | 0.30 LSB | convert_main |
+| Code error, eight DC inputs after trim (dc_linearity) | at most 2 LSB | 1.19 LSB | 0.42 LSB | 0.60 LSB | convert_dc |
+| Last bit after the sampling edge (last_bit) | at most 250 ns | 67.6 ns | 92.6 ns | 52.8 ns | convert_dc |
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.083 LSB | 0.052 LSB | 0.150 LSB | dac_settle |
+| Offset after trim, 20 samples (comp_offset) | within ±1.5 mV | -0.75 to +0.95 mV | -0.55 to +0.89 mV | -0.91 to +0.95 mV | comp_trim |
+| Offset sigma before trim, 20 samples (comp_sigma, reported) | none | 3.89 mV | 4.67 mV | 3.66 mV | comp_trim |
+| Power from vdd and vref (power) | at most 65 uW | 55.8 uW | | | model_agree |
 | Model against transistors (model_agree) | at most 1 LSB | not built | | | model_agree |
 | SNDR near Nyquist (sndr, and the stretch rows) | at least 55 dB | not built | | | model_sndr |
 | Logic bench, reset test, flow | | not built | | | sar_bench, sar_flow |
 
-In that CI run main_corners stopped with a configuration error at ss_cold and ff_hot, since
-sar_logic had no schematic key. With the key added, main_corners alone was run at the three
-corners through a one-row copy of the configuration, on the same sources. The ss_cold and ff_hot
-figures of convert_main here are from that run, and the full CI has not been run again since.
+The project's own rows in the same run:
 
-The project's own row sampling_sndr holds a -1 dBFS sine at 0.94 of Nyquist, sampled through
-both bootstrap switches onto the arrays, to the 70 dB of sampling distortion that the SNDR
-budget allows: 108.8 dB at tt, 96.0 dB at ss_cold and 88.3 dB at ff_hot (bench sampling). The
-row switch_voltage holds the largest voltage across any two terminals of any device of either
-switch, from power-up through the over-range input, to 1.95 V: 1.84 V at tt, 1.76 V at ss_cold
-and 1.92 V at ff_hot (bench switch_stress). Both sets of figures are from `signoff sim` at each
-corner on the hand-written switch of doc/notes/bootstrap_switch-plate-and-discharge.md, which
-replaced the first switch after the CI run above (86.5, 86.8 and 86.7 dB of sampling SNDR, and
-2.92, 2.85 and 2.98 V across its devices). The other figures on this page are from the first
-switch, and the whole-converter benches have not been run on the new one yet.
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Sampling SNDR, -1 dBFS at 0.94 of Nyquist through both switches onto the arrays (sampling_sndr) | at least 70 dB | 108.3 dB | 96.1 dB | 88.3 dB | sampling |
+| Largest voltage across two terminals of any device of either switch, from power-up, over-range input included (switch_voltage) | at most 1.95 V | 1.84 V | 1.78 V | 1.92 V | switch_stress |
 
-Figures that the benches print for the design review's findings:
+The 70 dB is the sampling distortion that the SNDR budget allows. The switch is the hand-written
+one of doc/notes/bootstrap_switch-plate-and-discharge.md. The first switch gave 86.5, 86.8 and
+86.7 dB and put 2.92, 2.85 and 2.98 V across its devices.
+
+The comparator's trim is found within about 0.4 mV (the last ramp's step is 0.75 mV), and its
+offset is also read at the lower common modes of later decisions, where the step is 1.7 mV.
+Over the 20 samples of each corner the worst offset there is 2.2 mV at tt, 1.9 mV at ss_cold
+and 2.6 mV at ff_hot, and none moves from the MSB's offset by more than one such step.
+
+Figures that the benches print for the design review's findings, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Narrowest pulse leaving u10, over the unit delay d | 2.24 | 2.32 | 2.19 | convert_main |
-| Unit delay d | 0.581 ns | 0.798 ns | 0.441 ns | convert_main |
-| First strobe after the sampling edge (t_first) | 2.39 ns | 3.33 ns | 2.01 ns | convert_main |
-| Cmp hold after clkr, capture delay, hold margin | 2.28, 0.68, 1.60 ns | 3.16, 0.96, 2.20 ns | 1.74, 0.56, 1.19 ns | convert_main |
-| Offset after trim at 0.3, 0.075 and 0.01 V common mode, worst of 20 samples | 3.0 mV | 3.0 mV | 2.0 mV | comp_trim |
-| Measured full scale (±) | 1.158 V | 1.160 V | 1.156 V | convert_dc |
-| Power shares, vdd and vref | 40.9 and 15.4 uW | | | model_agree |
-
-The clock generator was later written by hand around one delay unit, with the one-shot made of two
-instances of that unit. `signoff sim signoff/sar_adc.toml convert_main` on that netlist, one corner at
-a time, gave the codes 47, 357, 622 and 932 at tt as before, and the same unit delay and first strobe
-at all three corners. The one-shot is wider, so the pulse leaves u10 at 2.41 d, 2.49 d and 2.37 d
-(tt, ss_cold, ff_hot), and cmp is held 2.37, 3.28 and 1.81 ns after clkr, with hold margins of 1.69,
-2.32 and 1.25 ns.
+| Narrowest pulse leaving u10, over the unit delay d | 2.36 | 2.49 | 2.34 | convert_main |
+| Unit delay d | 0.581 ns | 0.797 ns | 0.442 ns | convert_main |
+| First strobe after the sampling edge (t_first) | 2.40 ns | 3.34 ns | 2.02 ns | convert_main |
+| Cmp hold after clkr, capture delay, hold margin | 2.36, 0.70, 1.66 ns | 3.28, 0.98, 2.30 ns | 1.81, 0.58, 1.23 ns | convert_main |
+| Measured full scale (±) | 1.158 V | 1.160 V | 1.155 V | convert_dc |
+| Power shares, vdd and vref | 43.0 and 12.8 uW | | | model_agree |
 
 At decision 2, `make decision2` (run at tt on commit d8da770, with the comparator as it is now)
 bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
 (dn7), and the code was 767, on the transition between 767 and 768.
 
-One whole conversion costs about 144 s of CPU at tt: convert_main's ngspice elapsed time over
-its five conversions in the same CI run, on one thread, including the model load. The plan's
-budget is 60 s, and the pending list carries the miss. Most of the time is BSIM4 evaluation of
-the logic cells' transistors at the reltol of 3e-4 that the comparator's latch needs
-(doc/notes/benches-timestep.md).
+### Simulation time
+
+The benches run at ngspice's own tolerances, with a step guard that holds the time step near
+30 ps while the converter converts (doc/notes/benches-step-guard.md). The first landing ran at
+reltol 3e-4 and trtol 1. On the same four conversions at tt, ss_cold and ff_hot the guard gives
+the same codes as that setting and as a reference at reltol 1e-5, in about half the Newton
+iterations. A run starts with clks low, so the bootstrap capacitors start charged and no
+conversion is spent on warming up (doc/notes/bootstrap-first-conversion.md). The trim search
+runs in one ngspice process, one short transient for each decision.
+
+Measured in the CI run above, in which the eight cores were shared with two other designers'
+simulations for most of the run:
+
+| Figure | tt | ss_cold | ff_hot | Aim |
+|---|---|---|---|---|
+| CPU per whole conversion (convert_dc) | 69 s | 89 s | 59 s | 50 s at tt |
+| CPU per comp_trim sample, mean of 20 (least to most) | 76 s | 92 s | 77 s | 60 s |
+| CPU of convert_dc, trim and eight conversions | 9.8 min | 12.4 min | 8.3 min | 10 min a job |
+
+CI took 42 minutes of wall time and 188 CPU-minutes (user and system time of `.ci/run`), against
+an aim of 30 minutes and 150 CPU-minutes. The first landing's CI took 114 minutes. The misses
+are on the pending list.
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
