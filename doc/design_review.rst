@@ -96,3 +96,100 @@ bench prints the figure at every corner it runs; where a figure has no row, no l
 Mismatch runs found one more fault that the reviews did not: the first comparator committed its
 latch before the preamplifier had gain, so its offset under mismatch exceeded the trim range on
 every sample. The comparator was resized (doc/notes), and comp_trim's mismatch samples cover it.
+
+Review of the first landing
+---------------------------
+
+The first whole converter on transistors was read as at a design review: its netlists, benches
+and measurement code, one conversion's waveform, and the bootstrap switch alone at four corners
+with the over-range input. Its findings L1 to L10 are listed here with what the design now does.
+L3 and L10 belong to the logic and are open until the logic bench and its review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - At every rising clks edge the boost capacitor's bottom plate floats and is pulled to about
+       -0.5 V, and xpgatedown sees 2.24 to 2.41 V between gate and source against the 1.95 V
+       rating.
+     - high
+     - The bottom plate is held by a late copy of clks_bar until the follower conducts, pgate is
+       driven inside the boosted domain, and the switch, follower and pgate devices sit in an
+       isolated p-well on the bottom plate (doc/notes/bootstrap_switch-plate-and-discharge.md).
+     - The project row switch_voltage: switch_stress prints the largest voltage across any two
+       terminals of any device of either switch, bodies, bottom plate and pgate included, from
+       power-up through the over-range input, held to 1.95 V at every corner (1.84, 1.78 and
+       1.92 V in CI).
+   * - L2
+     - At the sampling edge xdischarge_top conducts with up to 2.23 V across it.
+     - medium
+     - The gate falls to the bottom plate through its own device, the plate is grounded only after
+       the switch is off, and the discharge stack is a wide low-threshold follower over a narrow
+       lower device (1.00 V across it at tt).
+     - The same row. The sampling bench was run again on the new switch (sampling_sndr 108.3,
+       96.1 and 88.3 dB).
+   * - L3
+     - The code and drdy change on the same done edge, so a consumer has no setup time.
+     - medium
+     - Open: the logic's change and its review come with the logic bench.
+     - Pending (sar_bench).
+   * - L4
+     - The DAC residual replay took each strobe's state from the drivers at that strobe, so a late
+       bit replayed late and read zero. Strobe 1 was not measured and two conversions were not
+       required.
+     - high
+     - dac_settle builds each strobe's intended driver state from the conversion's code, checked
+       against cmp at every clkr, measures strobe 1 against the held sample, and fails unless two
+       conversions with different MSBs are read.
+     - dac_residual at every corner. The planted fault msb_pulldown_at_bit7_size (the MSB
+       pull-down at bit 7's size) is not caught: the residual rises only to 0.088, 0.049 and
+       0.185 LSB, so it stays in as a listed miss.
+   * - L5
+     - The measurement tests defined their own LSB, the conversion reader and the power average
+       had no test, and threshold() returned a number for a falling pattern.
+     - medium
+     - Tests import the product's constants; synthetic waveforms test the conversion reader and
+       its timing functions; threshold() rejects anything but zeros then ones; the power average
+       is dsar/power.py.
+     - pytest (a doubled LSB fails 13 tests).
+   * - L6
+     - tb_comparator sampled through ideal switches onto an ideal capacitor, and
+       tb_clock_generator was driven by a B-source with a fixed delay, yet their figures were
+       quoted.
+     - medium
+     - tb_comparator samples through the real switches onto the real arrays and decap, and
+       tb_clock_generator is driven by the real comparator. The .noise estimate was made again,
+       with its method in doc/notes/comparator-noise.md (0.16, 0.15 and 0.20 mV rms).
+     - The block testbenches as changed, which the figures quoted from them now name.
+   * - L7
+     - CI ran 114 minutes against its 30-minute aim and the 120-minute limit of a run.
+     - high
+     - Runs start with clks low instead of a warm-up conversion, the benches run under a step
+       guard at reltol 3e-4 instead of trtol 1, the trim search runs in one ngspice process, and
+       model_agree is split in two.
+     - CI's wall time and CPU-minutes in the README and the closing note. The aims are not all
+       met; the misses are on the pending list with their figures.
+   * - L8
+     - bootstrap_switch and the comparator were typed out by scripts, and the clock generator did
+       not use one delay unit.
+     - low
+     - bootstrap_switch, the comparator and the clock generator are hand-written, the clock
+       generator with ten instances of one delay unit and a one-shot of two more. Only cdac and
+       the trim capacitor bank are typed out by scripts, checked against them by make.
+     - make generated; convert_main gave the same codes before and after each rewrite.
+   * - L9
+     - The sf corner was not crossed, where the unit delay is fast and the DAC's pull-downs slow.
+     - medium
+     - sf at 1.89 V and -20 C is one of the crossings.
+     - make crossings (results in the README).
+   * - L10
+     - The output register has no reset, so d is unknown until the first done.
+     - medium
+     - Open: comes with the logic bench.
+     - Pending (sar_bench).

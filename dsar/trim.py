@@ -14,12 +14,13 @@ TRIM_STEP = 1.6e-3
 # Each decision is one transient from an operating point with clks low, so the bootstrap
 # capacitors start charged. The top plates start at the input, since the open switch is the
 # only path to them in the operating point, and 40 ns of tracking settles them to well under
-# 1 uV. The transient ends at the first clkr, so the chain never strobes again.
+# 1 uV. The transient ends when one of the comparator's outputs rises, so the chain never
+# strobes again.
 TRACK_NS = 40.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
 OPTIONS = f"klu reltol={spice.RELTOL:g}"
-SAVES = ["v(clks)", "v(cmp)", "v(clkr)", "v(topp)", "v(topn)"]
+SAVES = ["v(clks)", "v(xcore.outp)", "v(xcore.outn)", "v(topp)", "v(topn)"]
 
 
 def bench_body(env):
@@ -37,7 +38,9 @@ def bench_body(env):
         lines.append(f"rdp{bit} drive{bit} dp{bit} 200\nrdn{bit} drive{bit} dn{bit} 200")
     # units 2 to 10 held in reset, so only u1 and the one-shot run after the decision
     lines.append("vrsthigh rsthigh 0 {vdd}")
-    lines.append(spice.step_guard("(v(clks) < {vdd/2})"))
+    # the step guard covers the sampling edge and the strobe, where the decision is made
+    lines.append(f"vsampling sampling 0 pulse(0 1 {TRACK_NS - 0.5:g}n 0.1n 0.1n 2n 1)")
+    lines.append(spice.step_guard("(v(sampling) + (v(xcore.clkc) > {vdd/2}))"))
     lines.append(spice.front_end("rsthigh", "eoc"))
     return "\n".join(lines)
 
@@ -48,7 +51,8 @@ class ComparatorBench:
     def __init__(self, env, name="trim"):
         self.env = env
         self.session = spice.Session(env, name, bench_body(env), SAVES, OPTIONS)
-        self.session.command(f"stop when v(clkr) > {env['vdd'] / 2:.4f}")
+        for output in ("outp", "outn"):
+            self.session.command(f"stop when v(xcore.{output}) > {env['vdd'] / 2:.4f}")
         self.mode = None
         self.code = None
         self.decisions = 0
@@ -90,13 +94,15 @@ class ComparatorBench:
         falls = crossings(time, rawfile.signal(waves, "clks"), vdd / 2, -1)
         if falls.size != 1:
             raise MeasureError(f"input {vin * 1e3:.3f} mV: {falls.size} sampling edges, 1 expected")
-        clkr = crossings(time, rawfile.signal(waves, "clkr"), vdd / 2, +1)
-        clkr = clkr[clkr > falls[0]]
-        if clkr.size == 0:
+        outp = rawfile.signal(waves, "xcore.outp")
+        outn = rawfile.signal(waves, "xcore.outn")
+        if time[-1] <= falls[0] or max(outp[-1], outn[-1]) < vdd / 2:
             raise MeasureError(f"input {vin * 1e3:.3f} mV, code {code}: the comparator never decided")
-        # cmp is held from before clkr, which is the transient's last point
-        decision = sample(time, rawfile.signal(waves, "cmp"), clkr[0])[0] > vdd / 2
-        strobe = clkr[0] - 1e-9
+        if min(outp[-1], outn[-1]) > vdd / 2:
+            raise MeasureError(f"input {vin * 1e3:.3f} mV, code {code}: both comparator outputs rose")
+        decision = outp[-1] > outn[-1]
+        # the common mode while the preamplifier integrates, about 1 ns before an output rises
+        strobe = time[-1] - 1e-9
         self.common_modes[mode] = 0.5 * (sample(time, rawfile.signal(waves, "topp"), strobe)[0]
                                          + sample(time, rawfile.signal(waves, "topn"), strobe)[0])
         return bool(decision)
