@@ -1,7 +1,7 @@
 """Conversions of a slow sine on transistors, with the power drawn from vdd and vref.
 
-The 16 points of the sine are split over two benches, the even ones here and the odd ones in
-model_agree_odd, so that neither job passes 10 minutes of CPU.
+The 16 points of the sine are split over four benches, every fourth point in each, so that no
+job passes 10 minutes of CPU.
 """
 
 import argparse
@@ -21,18 +21,17 @@ PERIOD = 500e-9
 AMPLITUDE = 1.2 * 10 ** (-1 / 20)
 
 
-def sine_inputs(half):
-    """Every other point of a 16-point sine, starting at 0 (even) or 1 (odd)."""
-    first = {"even": 0, "odd": 1}[half]
-    return [AMPLITUDE * np.sin(2 * np.pi * (k + 0.5) / POINTS) for k in range(first, POINTS, 2)]
+def sine_inputs(quarter):
+    """Every fourth point of a 16-point sine, starting at point quarter."""
+    return [AMPLITUDE * np.sin(2 * np.pi * (k + 0.5) / POINTS) for k in range(quarter, POINTS, 4)]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--half", choices=["even", "odd"], default="even")
+    parser.add_argument("--quarter", type=int, choices=range(4), default=0)
     args = parser.parse_args()
     env = spice.environment()
-    inputs = sine_inputs(args.half)
+    inputs = sine_inputs(args.quarter)
     count = len(inputs)
     waves = spice.run(env, "model_agree", spice.converter_body(inputs, 16), spice.CONVERTER_SAVES,
                       count * 500 + 10)

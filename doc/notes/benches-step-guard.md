@@ -28,6 +28,7 @@ against a reference at reltol 1e-5 and trtol 1:
 | reltol 1e-3, trtol 1 | 58,767 | 46 358 621 930 |
 | ngspice's own (reltol 1e-3, trtol 7) | 25,904 | 27 303 543 807, strobes missing |
 | ngspice's own, step guard at 2.5 GHz | 46,833 | 47 357 622 932 |
+| reltol 3e-4, step guard at 2.5 GHz (as now) | 69,263 | 47 357 622 932 |
 
 The comparator alone (a deck in /tmp with ±0.25 to ±2 mV inputs at 0.6, 0.3, 0.075 and 0.01 V
 common mode) showed why. At ngspice's own tolerances it decided even ±10 mV the wrong way about
