@@ -50,10 +50,11 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
-* step guard: while the converter converts, a sine on a node of its own holds the time step near
-* 30 ps, so that no step runs through a latch's regeneration (doc/notes/benches-step-guard.md;
-* the frequency and reltol are GUARD_HZ and RELTOL in dsar/spice.py)
-bguard 0 guard i = (v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
+* step guard: from each sampling edge and while the comparator is strobed, a sine on a node of
+* its own holds the time step near 30 ps, so that no step runs through a latch's regeneration
+* (doc/notes/benches-step-guard.md; the frequency and reltol are GUARD_HZ and RELTOL in dsar/spice.py)
+vsampling sampling 0 pulse(0 1 249.5n 0.1n 0.1n 2n 500n)
+bguard 0 guard i = (v(sampling) + (v(xadc.xcore.clkc) > {vdd/2})) * 1m * sin(1.5708e+10 * time)
 cguard guard 0 1p
 rguard guard 0 100k
 

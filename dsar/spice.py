@@ -71,14 +71,13 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
 
 # Step guard. While the comparator's latch is still near balance, ngspice's error control lets
 # its step grow to a few tenths of a nanosecond, and one such step through the regeneration can
-# flip a decision or step over a whole strobe. While the converter converts, a sine on a node of
-# its own, which nothing else touches, holds the step near 30 ps, and the rest of the period
-# runs at ngspice's own truncation tolerance. Reltol stays at 3e-4, because at 1e-3 the top
-# plates are solved only to about 0.3 mV and codes near a transition moved by one LSB
+# flip a decision or step over a whole strobe. At each sampling edge and while the comparator is
+# strobed, a sine on a node of its own, which nothing else touches, holds the step near 30 ps;
+# elsewhere the truncation tolerance is ngspice's own. Reltol stays at 3e-4, because at 1e-3 the
+# top plates are solved only to about 0.3 mV and codes near a transition moved by one LSB
 # (doc/notes/benches-step-guard.md).
 RELTOL = 3e-4
 GUARD_HZ = 2.5e9
-CONVERTING = "(v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2})"
 
 
 def step_guard(active):
@@ -88,6 +87,13 @@ def step_guard(active):
     """
     return (f"bguard 0 guard i = {active} * 1m * sin({2 * math.pi * GUARD_HZ:.6g} * time)\n"
             "cguard guard 0 1p\nrguard guard 0 100k\n")
+
+
+def converter_guard():
+    """The step guard of a whole-converter deck: 2.5 ns from each sampling edge of the 2 MHz clock,
+    and every strobe."""
+    return ("vsampling sampling 0 pulse(0 1 249.5n 0.1n 0.1n 2n 500n)\n"
+            + step_guard("(v(sampling) + (v(xadc.xcore.clkc) > {vdd/2}))"))
 
 
 def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):
@@ -270,7 +276,7 @@ def converter_body(inputs, trim, common_mode=0.6):
     vinp = [common_mode + x / 2 for x in inputs]
     vinn = [common_mode - x / 2 for x in inputs]
     loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))
-    return (supplies() + trim_pins(trim) + step_guard(CONVERTING)
+    return (supplies() + trim_pins(trim) + converter_guard()
             + f"vinpsrc vinpext 0 pwl({staircase(vinp)})\n"
             + f"vinnsrc vinnext 0 pwl({staircase(vinn)})\n"
             + "rinp vinpext vinp 500\nrinn vinnext vinn 500\n"

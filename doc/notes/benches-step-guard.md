@@ -28,7 +28,8 @@ against a reference at reltol 1e-5 and trtol 1:
 | reltol 1e-3, trtol 1 | 58,767 | 46 358 621 930 |
 | ngspice's own (reltol 1e-3, trtol 7) | 25,904 | 27 303 543 807, strobes missing |
 | ngspice's own, step guard at 2.5 GHz | 46,833 | 47 357 622 932 |
-| reltol 3e-4, step guard at 2.5 GHz (as now) | 69,263 | 47 357 622 932 |
+| reltol 3e-4, step guard at 2.5 GHz over the conversion | 69,263 | 47 357 622 932 |
+| reltol 3e-4, step guard at the sampling edge and strobes (as now) | 46,552 | 47 357 622 932 |
 
 The comparator alone (a deck in /tmp with ±0.25 to ±2 mV inputs at 0.6, 0.3, 0.075 and 0.01 V
 common mode) showed why. At ngspice's own tolerances it decided even ±10 mV the wrong way about
@@ -43,23 +44,23 @@ failed the same way at ngspice's own tolerances, because each has a fast event a
 
 ## Fix
 
-While the converter converts (clks low and done low), the benches drive a sine current into a
-capacitor on a node of its own, connected to nothing else, so the error control holds the step
-near 30 ps. Elsewhere the truncation tolerance is ngspice's own. A current into a capacitor keeps
-the node continuous when the guard switches on; a voltage source there stopped a run at reltol
-1e-4 with "timestep too small" at the first strobe. The guard draws nothing from the converter's
-supplies, so power is unchanged. The comparator alone, with the guard at 2 GHz, decided ±0.25 mV
-correctly at every common mode at tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so
-the benches use 2.5 GHz.
+At each sampling edge (from 0.5 ns before it to 1.5 ns after) and while the comparator is strobed,
+the benches drive a sine current into a capacitor on a node of its own, connected to nothing
+else, so the error control holds the step near 30 ps. Elsewhere the truncation tolerance is
+ngspice's own. A current into a capacitor keeps the node continuous when the guard switches on;
+a voltage source there stopped a run at reltol 1e-4 with "timestep too small" at the first
+strobe. The guard draws nothing from the converter's supplies, so power is unchanged. The
+comparator alone, with the guard at 2 GHz, decided ±0.25 mV correctly at every common mode at
+tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so the benches use 2.5 GHz.
 
-The step is not the only error. With the guard at reltol 1e-3, convert_dc at tt gave 135, 250
-and 838 where reltol 3e-4 and trtol 1 gave 136, 249 and 839, for inputs a few LSB from a
-transition, and its code error read 1.19 LSB instead of 0.40 LSB (CI run of commit 65e8b86). At
-that reltol the floating top plates are solved only to about 0.3 mV. With the guard at reltol
-3e-4 the same deck gave the reference's eight codes, so the benches keep reltol 3e-4.
+The step is not the only error. With a guard over the whole conversion at reltol 1e-3,
+convert_dc at tt gave 135, 250 and 838 where reltol 3e-4 and trtol 1 gave 136, 249 and 839, for
+inputs a few LSB from a transition, and its code error read 1.19 LSB instead of 0.40 LSB (CI run
+of commit 65e8b86). At that reltol the floating top plates are solved only to about 0.3 mV. At
+reltol 3e-4 the same deck gave the reference's eight codes, both with the guard over the whole
+conversion and with the guard at the sampling edges and strobes alone, so the benches keep
+reltol 3e-4 and the narrower guard. Without the sampling edge in it (strobes only, reltol 3e-4)
+convert_main's codes moved by up to 2 LSB.
 
-Only the guard's window has to follow the bench. A whole conversion needs it for the whole
-conversion: with the guard at 1 GHz between strobes and 2.5 GHz only during them (reltol 1e-3),
-codes moved by up to 16 LSB. The trim search needs it only at the sampling edge and while the comparator is
-strobed. On two mismatch samples at tt that search gave the same code and offsets as the same
-search at reltol 1e-4 and trtol 1.
+For the trim search, on two mismatch samples at tt, the search with this guard at reltol 3e-4
+gave the same codes and offsets as the same search at reltol 1e-4 and trtol 1.
