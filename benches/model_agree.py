@@ -1,7 +1,9 @@
 """Conversions of a slow sine on transistors, with the power drawn from vdd and vref.
 
-The 16 points of the sine are split over four benches, every fourth point in each, so that no
-job passes 10 minutes of CPU.
+The 16 points of the sine are split over four benches of four consecutive points, so that no job
+passes 10 minutes of CPU. Each bench first converts the point before its own, because the
+operating point leaves the arrays in a state that no conversion does, and the power is averaged
+over the four periods after it.
 """
 
 import argparse
@@ -22,8 +24,9 @@ AMPLITUDE = 1.2 * 10 ** (-1 / 20)
 
 
 def sine_inputs(quarter):
-    """Every fourth point of a 16-point sine, starting at point quarter."""
-    return [AMPLITUDE * np.sin(2 * np.pi * (k + 0.5) / POINTS) for k in range(quarter, POINTS, 4)]
+    """The point before a quarter of a 16-point sine, then the quarter's four points."""
+    first = 4 * quarter
+    return [AMPLITUDE * np.sin(2 * np.pi * (k + 0.5) / POINTS) for k in range(first - 1, first + 4)]
 
 
 def main():
@@ -32,21 +35,21 @@ def main():
     args = parser.parse_args()
     env = spice.environment()
     inputs = sine_inputs(args.quarter)
-    count = len(inputs)
     waves = spice.run(env, "model_agree", spice.converter_body(inputs, 16), spice.CONVERTER_SAVES,
-                      count * 500 + 10)
+                      len(inputs) * 500 + 10)
     records = conversions(waves, env["vdd"])
-    if len(records) != count:
-        raise SystemExit(f"{len(records)} conversions read, {count} expected")
+    if len(records) != len(inputs):
+        raise SystemExit(f"{len(records)} conversions read, {len(inputs)} expected")
+    records = records[1:]
+    count = len(records)
     print("codes " + " ".join(str(r["code"]) for r in records))
 
-    # average over whole periods
     power = supply_power(waves, {"vdd": ("vsupply", env["vdd"]), "vref": ("vrefsrc", env["vref"])},
-                         0.0, count * PERIOD, PERIOD)
+                         PERIOD, (count + 1) * PERIOD, PERIOD)
     print(f"power_uw = {(power['vdd'] + power['vref']) * 1e6:.2f}")
     print(f"power_vdd_uw = {power['vdd'] * 1e6:.2f}")
     print(f"power_vref_uw = {power['vref'] * 1e6:.2f}")
-    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / count:.1f}")
+    print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(inputs):.1f}")
 
 
 if __name__ == "__main__":

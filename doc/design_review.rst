@@ -172,7 +172,7 @@ L3 and L10 belong to the logic and are open until the logic bench and its review
      - high
      - Runs start with clks low instead of a warm-up conversion, the benches run under a step
        guard at reltol 3e-4 instead of trtol 1, the trim search runs in one ngspice process, and
-       model_agree is split in two.
+       model_agree is split into four benches of four conversions.
      - CI's wall time and CPU-minutes in the README and the closing note. The aims are not all
        met; the misses are on the pending list with their figures.
    * - L8

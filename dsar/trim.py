@@ -12,11 +12,10 @@ CENTRE = 16
 TRIM_STEP = 1.6e-3
 
 # Each decision is one transient from an operating point with clks low, so the bootstrap
-# capacitors start charged. The top plates start at the input, since the open switch is the
-# only path to them in the operating point, and 40 ns of tracking settles them to well under
-# 1 uV. The transient ends when one of the comparator's outputs rises, so the chain never
-# strobes again.
-TRACK_NS = 40.0
+# capacitors start charged. The top plates start near ground in the operating point, and 100 ns
+# of tracking (about 20 time constants) settles both to the input. The transient ends when one
+# of the comparator's outputs rises, so the chain never strobes again.
+TRACK_NS = 100.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
 OPTIONS = f"klu reltol={spice.RELTOL:g}"
@@ -134,9 +133,10 @@ def threshold(inputs, decided):
     return 0.5 * (inputs[zeros - 1] + inputs[zeros])
 
 
-def find_threshold(decide, centre, span, resolution, points=4, widest=0.2):
+def find_threshold(decide, centre, span, resolution, points=4, widest=0.2, confirm=False):
     """Threshold of decide(vin): bracket it around centre, halve the bracket down to resolution,
-    then read a ramp of points across it."""
+    then read a ramp of points across it. With confirm, the ramp decides its two ends again, so
+    one wrong decision while halving cannot move the threshold unseen."""
     low, high = centre - span / 2, centre + span / 2
     at_low, at_high = decide(low), decide(high)
     while at_low or not at_high:
@@ -162,26 +162,41 @@ def find_threshold(decide, centre, span, resolution, points=4, widest=0.2):
             low = middle
 
     inside = list(np.linspace(low, high, points + 2)[1:-1])
-    decided = [False] + [decide(x) for x in inside] + [True]
+    ends = (decide(low), decide(high)) if confirm else (False, True)
+    decided = [ends[0]] + [decide(x) for x in inside] + [ends[1]]
     return threshold([low] + inside + [high], decided)
 
 
 def search(decide, lower_modes=True):
     """Pick the trim code; decide(vin, code, mode) is one decision of the comparator.
 
-    With lower_modes, the chosen code's offset is also found at the lower common modes.
+    Every threshold is read to 0.5 mV steps. With lower_modes, the chosen code's offset is also
+    found at the lower common modes.
     """
-    before = find_threshold(lambda x: decide(x, CENTRE, 0.6), 0.0, 0.024, 0.003, points=3)
+    before = find_threshold(lambda x: decide(x, CENTRE, 0.6), 0.0, 0.024, 0.0015, points=2)
     code = min(31, max(0, round(CENTRE - before / TRIM_STEP)))
 
-    # the chosen code at the MSB's common mode, then at the lower ones of later decisions
+    # the chosen code at the MSB's common mode; a neighbour is tried while the offset exceeds
+    # half a step and the reading's own half step, and the code kept is the one nearest zero
+    measured = {}
     for attempt in range(3):
         predicted = before + TRIM_STEP * (code - CENTRE)
-        after = find_threshold(lambda x: decide(x, code, 0.6), predicted, 0.003, 0.003, points=3)
-        if abs(after) <= 0.6 * TRIM_STEP or not 0 < code < 31:
+        measured[code] = find_threshold(lambda x: decide(x, code, 0.6), predicted, 0.003, 0.0015, points=2,
+                                        confirm=True)
+        # the trim moves the threshold by about its designed step a code, or something is wrong
+        if abs(measured[code] - predicted) > 1e-3 + 0.1 * TRIM_STEP * abs(code - CENTRE):
+            raise MeasureError(f"code {code}: offset {measured[code] * 1e3:.2f} mV where the trim step "
+                               f"predicts {predicted * 1e3:.2f} mV")
+        if abs(measured[code]) <= 0.5 * TRIM_STEP + 0.25e-3:
             break
-        code += -1 if after > 0 else 1
-    modes = [(mode, find_threshold(lambda x: decide(x, code, mode), after, 0.005, 0.005, points=2))
+        following = code - 1 if measured[code] > 0 else code + 1
+        if not 0 <= following <= 31 or following in measured:
+            break
+        code = following
+    code = min(measured, key=lambda key: abs(measured[key]))
+    after = measured[code]
+
+    modes = [(mode, find_threshold(lambda x: decide(x, code, mode), after, 0.006, 0.0015, points=2))
              for mode in (list(COMMON_MODE_BITS)[1:] if lower_modes else [])]
     return {"code": code, "before": before, "after": after, "modes": modes}
 

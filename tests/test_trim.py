@@ -6,13 +6,13 @@ from dsar.measure import MeasureError
 STEP = 1.55e-3
 
 
-def comparator(offset, shift_at_mode=None, flip_at=None):
-    """One decision of a comparator with a given offset, trimmed by STEP a code; logs every call."""
+def comparator(offset, shift_at_mode=None, flip_at=None, step=STEP):
+    """One decision of a comparator with a given offset, trimmed by step a code; logs every call."""
     shift_at_mode = shift_at_mode or {}
     calls = []
 
     def decide(vin, code, mode):
-        threshold = offset + STEP * (code - trim.CENTRE) + shift_at_mode.get(mode, 0.0)
+        threshold = offset + step * (code - trim.CENTRE) + shift_at_mode.get(mode, 0.0)
         calls.append((vin, code, mode))
         decided = vin > threshold
         return not decided if flip_at is not None and len(calls) == flip_at else decided
@@ -25,28 +25,39 @@ def test_search_trims_to_within_one_step(offset):
     decide, calls = comparator(offset)
     result = trim.search(decide)
     assert abs(result["code"] - (trim.CENTRE - offset / STEP)) < 1
-    assert result["before"] == pytest.approx(offset, abs=0.5e-3)
-    assert abs(result["after"]) < 0.8 * STEP
+    assert result["before"] == pytest.approx(offset, abs=0.25e-3)
+    true_after = offset + STEP * (result["code"] - trim.CENTRE)
+    assert result["after"] == pytest.approx(true_after, abs=0.25e-3)
     # the MSB's offset is searched at code 16, the rest at the chosen code
     assert calls[0][1] == trim.CENTRE and calls[-1][1] == result["code"]
     assert len(calls) < 45
 
 
+@pytest.mark.parametrize("step, offset", [(1.65e-3, -22.356e-3), (1.49e-3, 21.9e-3), (1.65e-3, 22.356e-3)])
+def test_reported_offset_belongs_to_the_returned_code(step, offset):
+    # the search steps between neighbours when the real step differs from the designed one
+    decide, _ = comparator(offset, step=step)
+    result = trim.search(decide)
+    true_after = offset + step * (result["code"] - trim.CENTRE)
+    assert result["after"] == pytest.approx(true_after, abs=0.25e-3)
+    assert abs(true_after) <= 0.5 * step + 0.25e-3
+
+
 @pytest.mark.parametrize("shifts", [{0.3: 2.4e-3, 0.075: -3.1e-3, 0.01: 1.2e-3},
-                                    {0.3: -1.2e-3, 0.075: 3.1e-3, 0.01: -2.4e-3}])
+                                    {0.3: 0.5e-3, 0.075: 1.0e-3, 0.01: -0.5e-3}])
 def test_offsets_at_lower_common_modes(shifts):
     decide, _ = comparator(5e-3, shifts)
     result = trim.search(decide)
-    after = result["after"]
+    true_after = 5e-3 + STEP * (result["code"] - trim.CENTRE)
     for mode, offset in result["modes"]:
-        assert offset - after == pytest.approx(shifts[mode], abs=0.8e-3)
+        assert offset == pytest.approx(true_after + shifts[mode], abs=0.25e-3)
 
 
 def test_threshold_outside_the_first_bracket_is_found():
     decide, calls = comparator(-3e-3, {0.075: 11e-3, 0.01: -14e-3})
     modes = dict(trim.search(decide)["modes"])
-    assert modes[0.075] - modes[0.3] == pytest.approx(11e-3, abs=1e-3)
-    assert modes[0.01] - modes[0.3] == pytest.approx(-14e-3, abs=1e-3)
+    assert modes[0.075] - modes[0.3] == pytest.approx(11e-3, abs=0.5e-3)
+    assert modes[0.01] - modes[0.3] == pytest.approx(-14e-3, abs=0.5e-3)
 
 
 def test_threshold_far_outside_fails():
@@ -61,15 +72,31 @@ def test_a_comparator_that_decides_backwards_fails():
         trim.search(lambda vin, code, mode: not decide(vin, code, mode))
 
 
-def test_a_stray_decision_in_the_ramp_fails():
-    # the ramp across the last bracket must read zeros then ones
-    for flip in range(8, 14):
-        decide, calls = comparator(1.3e-3, flip_at=flip)
+def test_a_trim_that_does_not_move_the_threshold_fails():
+    decide, _ = comparator(9e-3, step=0.0)
+    with pytest.raises(MeasureError):
+        trim.search(decide)
+
+
+@pytest.mark.parametrize("offset", [4.0e-3, 0.8e-3, -7.3e-3, -0.3e-3])
+def test_one_wrong_decision_fails_or_moves_the_offset_by_one_step_at_most(offset):
+    # every decision of the search is flipped in turn; the reading after trim either fails or
+    # stays within one 0.5 mV ramp step and its half step of the truth
+    count = len(_calls(offset))
+    for flip in range(1, count + 1):
+        decide, _ = comparator(offset, flip_at=flip)
         try:
-            trim.search(decide)
+            result = trim.search(decide)
         except MeasureError:
-            return
-    pytest.fail("no stray decision in the ramps was caught")
+            continue
+        true_after = offset + STEP * (result["code"] - trim.CENTRE)
+        assert result["after"] == pytest.approx(true_after, abs=0.75e-3), f"decision {flip} flipped"
+
+
+def _calls(offset):
+    decide, calls = comparator(offset)
+    trim.search(decide)
+    return calls
 
 
 RAMP = [-3.5e-3, -1.75e-3, 0.0, 1.75e-3, 3.5e-3, 5.25e-3]

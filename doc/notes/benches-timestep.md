@@ -22,3 +22,6 @@ nodes, 5 mV apart at 1.66 V when regeneration starts, are inside the error that 
 The same two conversions at reltol 3e-4 and 1e-4 gave the same, correct decisions, so the
 whole-converter benches now run at 3e-4 (91 s of analysis a conversion against 61 s at 1e-3 and
 136 s at 1e-4). The trim ramps and the DAC residual stay at 1e-4.
+
+The benches no longer set trtol 1. They run at reltol 3e-4 with a step guard at each sampling
+edge and strobe (benches-step-guard.md).

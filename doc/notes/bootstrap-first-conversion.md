@@ -16,5 +16,5 @@ bootstrap capacitors start charged, as they are at the end of the low phase of a
 and clks rises at the start of the run. The first sampling edge is at 250 ns as before. At
 ss_cold, where the first conversion was worst, convert_main gave the same codes (48, 357, 622
 and 931), first strobe, unit delay and narrowest pulse at u10 both ways (signoff sim at
-ss_cold, reltol 3e-4 and trtol 1, the warm-up deck run by hand in /tmp). The datasheet states
-that the first conversion after power-up is not valid.
+ss_cold, reltol 3e-4 and trtol 1, the warm-up deck run by hand in /tmp). The README's ports
+section states that the first conversion after power-up is not valid.
