@@ -193,3 +193,76 @@ L3 and L10 belong to the logic and are open until the logic bench and its review
      - medium
      - Open: comes with the logic bench.
      - Pending (sar_bench).
+
+Review of the changes to the switch and the benches
+---------------------------------------------------
+
+The rewritten bootstrap switch, the step guard and the start with clks low, the trim search and
+the split of model_agree were read by one reviewer who had no part in them, with simulations of
+the failing cases (slow clks edges and extra load on the switch, the trim search fed a model
+comparator with one decision flipped at a time, the power bench at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The switch's pgate latch was set only by its kick capacitors. A clks edge of 0.4 ns at
+       ff_hot (1 ns at tt, 2 ns at ss_cold), or 2 fF more on pgate, left the switch open through
+       tracking, and every held sample was off by about 1.2 V with no check failing.
+     - high
+     - SWITCHFIX
+     - SWITCHTEST
+   * - S2
+     - The trim search could step to a neighbour code after measuring it and report the offset of
+       the code it left (ss_cold, trim step 1.65 mV, offset -22.4 mV: code 29 printed with code
+       30's +1.12 mV, where code 29 is at -0.91 mV).
+     - medium
+     - Every code measured keeps its own offset, and the one nearest zero is returned with it.
+     - pytest (the reported offset belongs to the returned code, at steps of 1.49 and 1.65 mV).
+   * - S3
+     - One wrong decision while the bracket was halved moved the offset after trim by up to
+       1.8 mV with no check failing, since the last ramp took its ends as given.
+     - medium
+     - At the chosen code the ramp decides its ends again, and an offset that the designed trim
+       step does not predict fails the search.
+     - pytest flips every decision in turn: the search fails, or the offset after trim stays
+       within 0.75 mV of the truth.
+   * - S4
+     - The offsets at the lower common modes were read in 1.7 mV steps, coarse against the 0.5 LSB
+       that the model will take from them, and the MSB's to 0.75 mV.
+     - medium
+     - Every threshold is read to 0.5 mV steps.
+     - comp_trim's printed figures; pytest with shifts of 0.5 and 1.0 mV held to 0.25 mV.
+   * - S5
+     - Power read about 6% low after the split into four conversions, since the first period
+       started from the operating point, where the reference gives back charge that no
+       conversion returns.
+     - medium
+     - Each model_agree bench converts the point before its own first, and the power is averaged
+       over the four periods after it.
+     - The power row.
+   * - S6
+     - With every fourth point in each bench the input stepped by up to 1.26 V between
+       conversions, no longer a slow sine, and three of the four benches carry no row yet.
+     - medium
+     - Each bench converts four consecutive points. The rows of the other three benches come with
+       the model, and the pending list says that they do not run until then.
+     - The pending list.
+   * - S7
+     - The trim bench tracked for 40 ns from top plates near ground, so the two sides settled
+       unequally and every offset carried a 0.08 mV bias.
+     - low
+     - 100 ns of tracking, which costs little since the step guard is off then.
+     - comp_trim.
+   * - S8
+     - Documents claimed more than was run (a datasheet that does not exist, "ngspice's own
+       tolerances" at reltol 3e-4, a split in two that is in four, trtol 1 in every deck).
+     - low
+     - The texts were corrected.
+     - Read at the next review.
