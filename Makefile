@@ -3,7 +3,7 @@ PYTHON ?= python3
 HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic generated convert decision2 pytest signoff test clean
+.PHONY: all logic generated convert decision2 crossings trim-extremes pytest signoff test clean
 
 all: logic generated
 
@@ -34,6 +34,52 @@ convert: logic
 decision2: logic
 	signoff sim signoff/sar_adc.toml decision2 --corner tt
 	cat build/signoff/sar_adc.sim.decision2/spec/decision2/tt/command.log
+
+# Corner closure, outside CI. Every run goes on after a failure, the logs stay under build/,
+# and make's status is that of the worst run. At most two ngspice processes run at once.
+CLOSURE = signoff/closure.toml
+CROSSINGS = ss_hot ff_hot_low_vdd ff_cold sf_cold ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES = switch_stress dac_settle convert_main comp_trim
+
+# each block's shortest bench at each crossing, comp_trim at the nominal sample, then the
+# pulse leaving u10 over 20 mismatch samples at tt
+crossings: logic
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    signoff sim $(CLOSURE) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	    cat build/crossings/$$corner.log; \
+	done; \
+	signoff sim $(CLOSURE) pulse_u10 --corner tt --samples 20 -j 2 \
+	    --out build/crossings/pulse_u10 > build/crossings/pulse_u10.log 2>&1 || status=1; \
+	cat build/crossings/pulse_u10.log; \
+	exit $$status
+
+# A comparator offset planted by a patch on a copy of the project must be met by trim code 0 or
+# 31 (within one), and convert_dc's rows must hold after that trim.
+TRIM_EXTREMES = 0 31
+
+trim-extremes: logic
+	mkdir -p build/trim_extremes
+	status=0; \
+	for code in $(TRIM_EXTREMES); do \
+	    copy=build/trim_extremes/code$$code; \
+	    rm -rf $$copy; mkdir -p $$copy/build; \
+	    rsync -a --exclude /build --exclude /.git ./ $$copy/ || exit 1; \
+	    cp build/sar_logic.v build/sar_logic.spice $$copy/build/ || exit 1; \
+	    (cd $$copy && patch -p1 < tests/cases/trim_code_$$code.patch) || exit 1; \
+	    (cd $$copy && signoff sim signoff/sar_adc.toml convert_dc --corner tt -j 1 --out build/run) \
+	        > $$copy.log 2>&1 || status=1; \
+	    cat $$copy.log $$copy/build/run/spec/convert_dc/tt/command.log; \
+	    picked=$$(sed -n 's/^trim_code = //p' $$copy/build/run/spec/convert_dc/tt/command.log); \
+	    if [ -z "$$picked" ]; then \
+	        echo "trim-extremes: no trim code printed for the code $$code patch"; status=1; \
+	    elif [ $$picked -lt $$((code - 1)) ] || [ $$picked -gt $$((code + 1)) ]; then \
+	        echo "trim-extremes: code $$picked picked for the code $$code patch"; status=1; \
+	    fi; \
+	done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

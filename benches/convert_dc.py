@@ -37,6 +37,9 @@ def main():
     if not clamped:
         print(f"full_scale_v = {1.2 / gain:.4f}")
     print(f"fit_offset_lsb = {offset - 512:.2f}")
+    print(f"trim_code = {trim['code']}")
+    print(f"offset_before_mv = {trim['before'] * 1e3:.3f}")
+    print(f"offset_after_mv = {trim['after'] * 1e3:.3f}")
     print(f"cpu_s_per_conversion = {waves['_cpu_s'] / len(records):.1f}")
 
 
