@@ -24,8 +24,8 @@ bench prints the figure at every corner it runs; where a figure has no row, no l
      - Each unit is two identical NOR2 stages, the first with a dummy load equal to the OR input and
        its wire. The one-shot gives w of at least 2 d.
      - convert_main prints pulse_u10_over_d (narrowest pulse leaving u10 over d) at every corner.
-       The clock generator testbench prints it too. It is not printed at the crossings or over
-       mismatch samples yet (pending).
+       The clock generator testbench prints it too. make crossings holds it to 1.1 at six
+       crossings and over 20 mismatch samples at tt (rows u10_pulse and u10_pulse_mismatch).
    * - 2
      - An input within about 30 uV of a threshold at ss_cold raises both comparator outputs
        together, valid fires on an unresolved cmp, and both flops of a pair set.
@@ -80,8 +80,8 @@ bench prints the figure at every corner it runs; where a figure has no row, no l
        open and the trim has settled before the MSB strobe.
      - convert_main prints first_strobe_ns. comp_trim takes the MSB offset at the normal strobe
        time and the lower common modes with a late strobe, so a trim that has not settled shows as
-       a difference. One whole conversion at each extreme trim code with a matching planted offset
-       is not built yet (pending).
+       a difference. make trim-extremes plants an offset that trim code 0 or 31 must meet, on a copy
+       of the project, and runs the trim search and eight DC conversions at that code.
    * - R2-2
      - No bench drives the transistor switches with a fast input, so a bootstrap switch giving
        -45 dBc near Nyquist would pass every DC and slow-sine bench while the model still reports

@@ -78,6 +78,81 @@ At decision 2, `make decision2` (run at tt on commit d8da770, with the comparato
 bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
 (dn7), and the code was 767, on the transition between 767 and 768.
 
+### Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings of
+process, supply, temperature and passives that the specification's ranges allow. `make crossings`
+runs them through signoff/closure.toml, which takes the cells, benches and rows of
+signoff/sar_adc.toml and adds the crossings as corners. In the first four, ss is paired with high
+R and C and ff and sf with low, as in the specification's own corners. The last two put the
+passives against the transistors. The target is not part of CI.
+
+| Crossing | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 105 C | high |
+| ff_hot_low_vdd | ff | 1.71 V | 105 C | low |
+| ff_cold | ff | 1.89 V | -20 C | low |
+| sf_cold | sf | 1.89 V | -20 C | low |
+| ss_cold_rc_low | ss | 1.71 V | -20 C | low |
+| ff_hot_rc_high | ff | 1.89 V | 105 C | high |
+
+The figures below are from `make crossings` on commit 10b6d9f (schematic, nominal sample), which
+took 56 minutes of wall time and 109 CPU-minutes. One row was missed: the bootstrap switch puts
+1.957 V across two devices at ff_hot_rc_high, against the 1.95 V of switch_voltage. Every other
+row held at every crossing. u10_pulse, u10_pulse_mismatch and hold_margin are the project's own
+rows in signoff/closure.toml.
+
+| Figure (row) | Limit | ss_hot | ff_hot_low_vdd | ff_cold | sf_cold | ss_cold_rc_low | ff_hot_rc_high | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Code error, four DC inputs (main_corners) | at most 2 LSB | 0.05 LSB | 0.30 LSB | 0.62 LSB | 0.23 LSB | 0.23 LSB | 0.05 LSB | convert_main |
+| Last bit after the sampling edge | | 88.6 ns | 61.6 ns | 51.7 ns | 63.9 ns | 91.0 ns | 52.7 ns | convert_main |
+| First strobe after the sampling edge (t_first) | | 4.09 ns | 2.26 ns | 1.50 ns | 1.83 ns | 2.72 ns | 2.53 ns | convert_main |
+| Unit delay d | | 0.744 ns | 0.529 ns | 0.453 ns | 0.579 ns | 0.797 ns | 0.441 ns | convert_main |
+| Narrowest pulse leaving u10, over d (u10_pulse) | at least 1.1 | 2.46 | 2.39 | 2.33 | 2.27 | 2.48 | 2.36 | convert_main |
+| Hold margin of cmp after clkr (hold_margin) | at least 0 | 2.12 ns | 1.50 ns | 1.30 ns | 1.65 ns | 2.31 ns | 1.25 ns | convert_main |
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.071 LSB | 0.103 LSB | 0.112 LSB | 0.077 LSB | 0.074 LSB | 0.167 LSB | dac_settle |
+| Largest voltage across two terminals of a switch device (switch_voltage) | at most 1.95 V | 1.75 V | 1.74 V | 1.92 V | 1.93 V | 1.76 V | **1.957 V, missed** | switch_stress |
+| Comparator offset before trim, nominal sample | | -0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | comp_trim |
+| Comparator offset after trim, nominal sample (code) | within ±1.5 mV | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | comp_trim |
+
+At ff_hot_rc_high the bootstrapped gate reaches 2.71 V at the over-range input, and 0.6 ns after
+the sampling edge xpgatedown (drain to source) and xgatedown (gate to source) of both switches
+see 1.957 V. At ff_hot, whose capacitance is low, the largest is 1.92 V (CI run above). The
+switch is not changed yet, and the miss is on the pending list. The offsets are read on the last
+ramp of the trim search, whose step is 0.75 mV, so ±0.38 mV before trim and 0.0 mV after mean
+within half a step of those values. The first strobe at ff_cold, 1.50 ns, sits on the 1.5 ns
+floor that the clock generator's late clks was sized for (doc/notes/clock_generator-t-first.md).
+The last bit is printed by convert_main here, and the last_bit row, which convert_dc holds, was
+not run at the crossings.
+
+The same run gave the narrowest pulse leaving u10 over 20 mismatch samples at tt (pulse_u10, one
+conversion of +0.25 V a sample at trim code 16, seeds 1 to 20). It is 2.13 d at its narrowest
+(seed 12) and 2.69 d at its widest, with a sigma of 0.12 d, against the 1.1 d of
+u10_pulse_mismatch. The unit delay over the samples is 0.562 to 0.596 ns.
+
+### Trim extremes
+
+`make trim-extremes` plants a comparator offset at each end of the trim range and checks that the
+trim search meets it. For each patch it copies the project to build/trim_extremes/, applies the
+patch with `patch -p1`, and runs convert_dc on the copy at tt. That is the trim search of
+dsar/trim.py, then eight DC conversions at the code that it picks, held to dc_linearity and
+last_bit. The target fails unless the picked code is within one of the patch's code.
+tests/cases/trim_code_0.patch narrows the inn input device from 36 to 19.5 um, and
+tests/cases/trim_code_31.patch narrows inp to 20 um. The widths were chosen from a few short
+runs of the trim bench's comparator at code 16, which are not kept. The patches edit the
+comparator's schematic, so they reach the simulation only while sar_adc.toml simulates the core
+from it. Against an extracted core the search would stay near code 16 and the target would fail.
+
+Run on the files of commit 10b6d9f (schematic, nominal sample, 30 CPU-minutes for both):
+
+| Patch | Offset before trim | Code picked | Offset after trim | Code error, eight DC inputs (dc_linearity) | Last bit (last_bit) |
+|---|---|---|---|---|---|
+| trim_code_0 | +25.22 mV | 0 | -0.01 mV | 0.29 LSB | 66.5 ns |
+| trim_code_31 | -24.09 mV | 31 | -0.47 mV | 0.50 LSB | 66.6 ns |
+
+So code 0 moves the threshold by -25.2 mV and code 31 by +23.6 mV at tt, 1.58 mV a code on both
+sides. The range is not symmetric about code 16, because code 31 is only 15 codes from it.
+
 ### Simulation time
 
 The benches run at ngspice's own tolerances, with a step guard that holds the time step near
@@ -136,6 +211,8 @@ the best a run can end in is SIGNOFF OPEN.
 | `make test` | builds the logic netlist, checks the generated netlists against their scripts, runs pytest, runs `signoff run signoff/sar_adc.toml` and prints signoff/pending |
 | `make convert` | runs the whole converter at tt on four DC inputs and prints the codes and figures |
 | `make decision2` | bisects the whole converter at tt to within 1 uV of the decision-2 threshold and prints dp7, dn7 and the code (about 15 minutes) |
+| `make crossings` | runs the blocks' shortest benches at six crossings and the pulse leaving u10 over 20 mismatch samples at tt, outside CI (about an hour, logs in build/crossings/) |
+| `make trim-extremes` | plants a comparator offset for trim code 0 and for 31 on copies of the project, then runs the trim search and eight DC conversions on each (about 30 minutes) |
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
@@ -157,5 +234,5 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 | char/ | gm/ID and delay sweeps and their tables |
 | sim/ | block testbenches |
 | tests/ | pytest tests and their cases |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configuration, the corner-closure configuration of `make crossings`, the copy of the locked limits, and the pending list |
 | doc/ | the design review table and notes on design failures |
