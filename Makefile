@@ -3,9 +3,9 @@ PYTHON ?= python3
 HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic generated convert decision2 pytest signoff test clean
+.PHONY: all logic generated layout convert decision2 pytest signoff test clean
 
-all: logic generated
+all: logic generated layout
 
 # SAR register, synthesised to kit cells and typed out as SPICE
 logic: build/sar_logic.spice
@@ -16,6 +16,20 @@ build/sar_logic.v: rtl/sar_logic.sv scripts/synth_sar_logic.tcl
 
 build/sar_logic.spice: build/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/sar_logic.v $(HD_SPICE) build/sar_logic.spice
+
+# drawn core, and the netlist that LVS compares it with
+# The schematics keep their estimated wire loads (elements named cw) until the whole converter
+# simulates the extracted core, and nothing drawn stands for them, so LVS reads copies without.
+CORE_NETLISTS = sar_core comparator clock_generator delay_unit
+
+layout: build/layout/sar_core.gds build/lvs/sar_core.spice
+
+build/layout/sar_core.gds: layout/sar_core.py $(CORE_NETLISTS:%=blocks/%.spice)
+	$(PYTHON) layout/sar_core.py
+
+build/lvs/sar_core.spice: $(CORE_NETLISTS:%=blocks/%.spice)
+	mkdir -p build/lvs
+	for block in $(CORE_NETLISTS); do sed '/^cw/d' blocks/$$block.spice > build/lvs/$$block.spice; done
 
 # committed netlists that a script types out must equal what it types out now
 generated:

@@ -93,6 +93,61 @@ the MSB the 256-unit bottom plate bp8 falls with a time constant of about 0.4 ns
 by 11 mV and recovers within 3 ns. Busy has no gap between strobes, u10 fires only in the first
 window, and the ten strobes end about 63 ns after the edge.
 
+## Core layout
+
+The comparator, the decision latch and the clock generator are drawn as one cell, sar_core, by
+layout/sar_core.py with gdstk. `make layout` writes build/layout/sar_core.gds, which is not
+committed. The script reads blocks/sar_core.spice and the netlists that it includes, so a new size
+or finger count in the comparator's netlist moves the layout with it.
+
+Each block is drawn as a slice: NMOS along the vss rail at the bottom, PMOS in an n-well under the
+vdd rail at the top, and met3 tracks over both, which met2 stubs from the devices reach.
+Transistors in series or in parallel share a diffusion. The slices stand in one row, and a channel
+of tracks above them joins their ports, the trim capacitors and the delay capacitor of the late
+clks copy. The matching is drawn where the core needs it:
+
+- The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
+  each drain), with a dummy transistor at each end.
+- The latch pairs are interdigitated.
+- The 64 trim capacitors form an 8 by 8 array, the inn half the mirror image of the inp half with
+  its wiring mirrored too, the smallest bits at the centre of each half and a ring of dummy units
+  tied to vss.
+- The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
+  orientation. Neighbouring units meet on the lowest track at their common edge.
+
+LVS compares the layout with copies of the schematics less their estimated wire loads (elements
+named cw), which `make layout` writes to build/lvs. The whole converter still simulates the
+schematics with those loads, because signoff/sar_adc.toml does not take the layout yet.
+
+| Check (`signoff run signoff/sar_core.toml --only drc,lvs,pex`) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 477 devices and 24 ports match |
+| Area (sar_core.area_um2) | 42,670 um2, 488 um by 91 um |
+| Wiring capacitance extracted | 2,038 fF |
+
+The bench core_convert simulates the extracted core alone. Its inputs are 0.25 LSB apart at a
+common mode of 0.6 V on both capacitor arrays, with every bottom plate at vref, and sar_logic's
+kit cells complete the loop. It fails unless done follows exactly ten strobes.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Last bit after the sampling edge (core_last_bit) | 152.9 ns | 219.1 ns | 114.0 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.51 ns | 4.85 ns | 2.97 ns | |
+| Strobe to clkr at the first decision | 3.45 ns | 5.08 ns | 2.84 ns | |
+| Unit delay, from the shrinking windows | 1.10 ns | 1.52 ns | 0.82 ns | |
+| CPU time of one run | 228 s | 242 s | 217 s | |
+
+The figures come from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
+the layout of this commit. The extracted core is more than twice as slow as the schematic (65.7 ns
+at tt in the whole converter), because its wiring is far heavier than the schematic's estimates.
+A unit node carries about 5 fF of wire against 1 fF, so the unit delay is about 1.1 ns at tt
+against 0.58 ns, and each tap into the busy OR about 45 fF.
+
+![Layout of sar_core](doc/plots/sar_core_layout.png)
+
+The plot is drawn by layout/plot_sar_core.py from the layout of this commit.
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -121,6 +176,7 @@ the best a run can end in is SIGNOFF OPEN.
 | `make convert` | runs the whole converter at tt on four DC inputs and prints the codes and figures |
 | `make decision2` | bisects the whole converter at tt to within 1 uV of the decision-2 threshold and prints dp7, dn7 and the code (about 15 minutes) |
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
+| `make layout` | draws the core (build/layout/sar_core.gds) and writes the netlists that LVS compares it with (build/lvs/) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
 `python3 sim/comparator_offset.py --corner ss_cold` gives the comparator's offset over 20
@@ -133,6 +189,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
+| layout/ | the gdstk script that draws the core, and its plot |
 | scripts/ | the scripts that type out the cdac, comparator and bootstrap switch netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, code error, settling residual, SNDR, trim search) |
