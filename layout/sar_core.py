@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the SAR core (comparator, decision latch and clock generator) as the cell sar_core.
-
-Devices come from blocks/sar_core.spice and what it includes, so a change of size or finger
-count in a netlist moves the layout with it. Each block is a slice: NMOS along the bottom on
-the vss rail, PMOS along the top in one n-well on the vdd rail, and a channel of met3 tracks
-between them that met2 stubs from the devices reach. Slices abut, and a channel above them
-joins their ports and the capacitor block.
-"""
+"""Draws the SAR core, blocks/sar_core.spice and what it includes, as build/layout/sar_core.gds."""
 
 import math
 import re
@@ -56,9 +49,6 @@ class Pen:
         y0, y1 = sorted((y0 + self.dy, y1 + self.dy))
         number, kind = LAYERS[layer]
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=kind))
-
-    def y(self, y):
-        return self.dy - y if self.flip else self.dy + y
 
 
 def label(cell, layer, text, x, y):
@@ -123,13 +113,15 @@ def flatten(subcircuits, name, mapping, prefix, devices, units, keep="delay_unit
         elif model.startswith("sky130_fd_pr__cap_mim"):
             devices.append({"name": prefix + words[0], "kind": "cap", "top": nets[0], "bottom": nets[1],
                             "w": params["w"], "l": params["l"]})
-        else:
+        elif model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
             kind = "n" if "nfet" in model else "p"
             drain, gate, source, body = nets
             if body != ("vss" if kind == "n" else "vdd"):
                 sys.exit(f"{words[0]}: body on {body}, the slices tie it to the rail")
             devices.append({"name": prefix + words[0], "kind": kind, "d": drain, "g": gate, "s": source,
                             "w": params["w"], "l": params["l"]})
+        else:
+            sys.exit(f"{prefix}{words[0]}: no drawing for {model}")
     return devices, units
 
 
@@ -138,18 +130,18 @@ def flatten(subcircuits, name, mapping, prefix, devices, units, keep="delay_unit
 class Tile:
     """A row of fingers on one diffusion: regions[i] left of gates[i], regions[i + 1] right of it.
 
-    Drawn with its channel side up; the PMOS tier mirrors it. The first gate net has its pad at
-    the top left, a second one a pad at the bottom right and a met1 riser to the channel side.
+    Drawn with its pins on top; the PMOS tier mirrors it. The first gate net has its pad at the
+    top left, a second one a pad at the bottom right and a met1 riser to the pins' side.
     """
 
-    def __init__(self, kind, regions, gates, w, l, name="", internal=()):
+    def __init__(self, kind, regions, gates, w, l, name="", internal=(), first=None):
         self.kind, self.regions, self.gates, self.name = kind, regions, gates, name
         self.internal = set(internal)
         self.w, self.l = snap(w), snap(l)
         self.rail = "vss" if kind == "n" else "vdd"
         self.pitch = self.l + SD
         self.length = len(gates) * self.pitch + SD
-        names = list(dict.fromkeys(gates))
+        names = sorted(dict.fromkeys(gates), key=lambda n: n != first)
         if len(names) > 2:
             sys.exit(f"{name}: more than two gate nets on one diffusion")
         self.gate_a = names[0]
@@ -243,11 +235,11 @@ def single_tile(device):
     return Tile(device["kind"], regions, [device["g"]] * count, device["w"] / count, device["l"], device["name"])
 
 
-def chained_tiles(devices, uses):
+def chained_tiles(devices, uses, first=None):
     """Single-finger devices of one kind and size that share a source or drain, on one diffusion.
 
     A net that only joins two such devices gets no contact. `uses` counts every terminal and
-    port on each net.
+    port on each net. A gate on `first` takes the pad at the tile's left end.
     """
     chains = []
     for device in devices:
@@ -280,7 +272,7 @@ def chained_tiles(devices, uses):
         inner = chain["regions"][1:-1]
         internal = {n for n in inner if inner.count(n) == 1 and uses.get(n, 0) == 2}
         tiles.append(Tile(chain["kind"], chain["regions"], chain["gates"], chain["w"], chain["l"],
-                          "+".join(chain["names"]), internal))
+                          "+".join(chain["names"]), internal, first))
     return tiles
 
 
@@ -324,16 +316,16 @@ def assign_tracks(spans, gap=0.8):
 
 
 class Slice:
-    """Tiles of one block between the rails, their channel and their ports at the top edge.
+    """Tiles of one block between the rails, the tracks that join them and their ports at the top edge.
 
-    A net named as `left` or `right` runs on the lowest track out to that edge, where the
-    same track of the abutting slice meets it; the delay units chain that way.
+    A net named as `left` or `right` runs on the edge track, at one height in every slice of a
+    chain, out to that side, where the abutting slice's edge track meets it. The delay units
+    chain that way.
     """
 
     def __init__(self, name, tiles, ports, left=None, right=None):
         self.name, self.tiles, self.left, self.right = name, tiles, left, right
         self.places, pins = [], []
-        ends = {"n": 0.3, "p": 0.3}
 
         rail_pins = sorted({net for tile in tiles for net, _, _ in tile.pins if net in ("vdd", "vss")})
         x = TOP_INSET + 0.3
@@ -360,12 +352,31 @@ class Slice:
             pins += [(net, x + px, tile.kind, py) for net, px, py in tile.pins]
             ends[tile.kind] = x + tile.right
 
-        x = max(ends.values()) + 0.3
+        # a port climbs to the top edge in a free column within its net's reach, or else past
+        # the tiles; on a PMOS pin of its own net it needs no column of its own
+        end = max(ends.values()) + 0.3
         self.port_x = {}
         for net in ports:
-            self.port_x[net] = x
-            x += PIN_PITCH
-        self.width = snap(x + 0.2)
+            own = [p[1] for p in pins if p[0] == net]
+            low, high = (min(own), max(own)) if own else (end, end)
+            if net == "vdd":
+                low, high = TOP_INSET + 0.3, end - TOP_INSET - 0.3
+            choices = sorted({snap(p[1]) for p in pins if p[0] == net and p[2] == "p"} |
+                             {snap(low + 0.05 * k) for k in range(int((high - low) / 0.05) + 1)},
+                             key=lambda c: (not any(abs(c - p[1]) < 1e-6 and p[0] == net and p[2] == "p" for p in pins),
+                                            abs(c - (low + high) / 2)))
+            for x in choices:
+                inset = TOP_INSET + 0.3 if net == "vdd" else 0.3
+                if inset <= x <= end - inset and \
+                        all(abs(x - p[1]) >= PIN_PITCH - 1e-6 or (p[0] == net and p[2] == "p" and abs(x - p[1]) < 1e-6)
+                            for p in pins) and \
+                        all(abs(x - other) >= PIN_PITCH - 1e-6 for other in self.port_x.values()):
+                    self.port_x[net] = x
+                    break
+            else:
+                self.port_x[net] = end
+                end += PIN_PITCH
+        self.width = snap(end + 0.6)
         self.pins = pins
 
         spans = {}
@@ -607,7 +618,6 @@ class CapBlock:
             trunk_x = {}
             for k, net in enumerate(nets):
                 trunk_x[net] = (trunk_room - (k + 1) * PIN_PITCH) if half_index == 0 else (width - trunk_room + (k + 1) * PIN_PITCH)
-            line_low, line_high = centre(0, 1)[1], centre(0, rows)[1]
             for row in range(1, rows + 1):
                 # lines only for the nets of this row, all below the capm so their vias clear it
                 row_y = centre(0, row)[1] - side / 2 - 0.14 - PLATE_DROP + 0.185
@@ -662,7 +672,7 @@ SLICE_TILES = 40
 
 
 def chunks(tiles):
-    """Tiles in netlist order, a slice's worth at a time, so that no channel grows tall."""
+    """Tiles in netlist order, a slice's worth at a time, so that no slice needs many tracks."""
     count = math.ceil(len(tiles) / SLICE_TILES)
     size = math.ceil(len(tiles) / count)
     for start in range(0, len(tiles), size):
@@ -718,7 +728,6 @@ def main():
     mos = [d for d in devices if d["kind"] != "cap"]
     caps = [d for d in devices if d["kind"] == "cap"]
     comparator = [d for d in mos if d["name"].startswith(comparator_name + "/")]
-    generator = [(i, d) for i, d in enumerate(devices) if d["name"].startswith(generator_name + "/") and d["kind"] != "cap"]
 
     # clock generator: the devices before, between and after its runs of delay units
     groups, current, unit_runs = [], [], []
@@ -749,7 +758,8 @@ def main():
     plan = [{"name": f"comparator_{k}", "tiles": chunk} for k, chunk in enumerate(chunks(tiles[:split]))]
     plan.append({"name": "comparator_core", "tiles": tiles[split:]})
     for number, group in enumerate(groups):
-        pieces = list(chunks(chained_tiles(group, uses)))
+        entering = unit_runs[number - 1][-1]["ports"]["out"] if number > 0 else None
+        pieces = list(chunks(chained_tiles(group, uses, first=entering)))
         for k, chunk in enumerate(pieces):
             entry = {"name": f"clock_generator_{number}_{k}", "tiles": chunk}
             if k == 0 and number > 0:
@@ -777,7 +787,8 @@ def main():
             users.setdefault(net, set()).add("caps")
 
     library = gdstk.Library("sar_core", unit=1e-6, precision=1e-9)
-    unit_slice = Slice("delay_unit", chained_tiles(unit_devices, unit_uses), ["vdd"] + unit_ports, left="in", right="out")
+    unit_slice = Slice("delay_unit", chained_tiles(unit_devices, unit_uses, first="in"), ["vdd"] + unit_ports,
+                       left="in", right="out")
     slices = []
     for index, entry in enumerate(plan):
         if "unit" in entry:
@@ -830,8 +841,6 @@ def main():
 
     # capacitor block above the channel, shifted until its stubs clear the slices' ones
     block = CapBlock(library, caps, inputs)
-    nets = {p[0] for p in pins} | {p[0] for p in block.pins}
-    channel_spans = {}
     offset = 0.0
     while any(abs(offset + bx - px) < PIN_PITCH - 1e-6 for _, bx, _, _ in block.pins for _, px, _ in pins):
         offset = snap(offset + 0.05)

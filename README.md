@@ -102,9 +102,11 @@ or finger count in the comparator's netlist moves the layout with it.
 
 Each block is drawn as a slice: NMOS along the vss rail at the bottom, PMOS in an n-well under the
 vdd rail at the top, and met3 tracks over both, which met2 stubs from the devices reach.
-Transistors in series or in parallel share a diffusion. The slices stand in one row, and a channel
-of tracks above them joins their ports, the trim capacitors and the delay capacitor of the late
-clks copy. The matching is drawn where the core needs it:
+Transistors in series or in parallel share a diffusion, and a net that only joins two of them gets
+no contact. A net that leaves its slice climbs to the top edge in a free column within its own
+reach. The slices stand in one row, and a channel of tracks above them joins their ports, the trim
+capacitors and the delay capacitor of the late clks copy. The matching is drawn where the core
+needs it:
 
 - The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
   each drain), with a dummy transistor at each end.
@@ -113,18 +115,19 @@ clks copy. The matching is drawn where the core needs it:
   its wiring mirrored too, the smallest bits at the centre of each half and a ring of dummy units
   tied to vss.
 - The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
-  orientation. Neighbouring units meet on the lowest track at their common edge.
+  orientation. Neighbouring units meet on an edge track at their common side.
 
 LVS compares the layout with copies of the schematics less their estimated wire loads (elements
 named cw), which `make layout` writes to build/lvs. The whole converter still simulates the
 schematics with those loads, because signoff/sar_adc.toml does not take the layout yet.
 
-| Check (`signoff run signoff/sar_core.toml --only drc,lvs,pex`) | Result |
+| Check (`signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults`) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 477 devices and 24 ports match |
-| Area (sar_core.area_um2) | 42,670 um2, 488 um by 91 um |
-| Wiring capacitance extracted | 2,038 fF |
+| Area (sar_core.area_um2) | 31,762 um2, 448 um by 75 um |
+| Wiring capacitance extracted | 1,382 fF |
+| Planted fault input_pair_halves_crossed | caught by LVS |
 
 The bench core_convert simulates the extracted core alone. Its inputs are 0.25 LSB apart at a
 common mode of 0.6 V on both capacitor arrays, with every bottom plate at vref, and sar_logic's
@@ -132,17 +135,17 @@ kit cells complete the loop. It fails unless done follows exactly ten strobes.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Last bit after the sampling edge (core_last_bit) | 152.9 ns | 219.1 ns | 114.0 ns | at most 250 ns |
-| First strobe after the sampling edge | 3.51 ns | 4.85 ns | 2.97 ns | |
-| Strobe to clkr at the first decision | 3.45 ns | 5.08 ns | 2.84 ns | |
-| Unit delay, from the shrinking windows | 1.10 ns | 1.52 ns | 0.82 ns | |
-| CPU time of one run | 228 s | 242 s | 217 s | |
+| Last bit after the sampling edge (core_last_bit) | 133.4 ns | 191.6 ns | 99.9 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.16 ns | 4.38 ns | 2.65 ns | |
+| Strobe to clkr at the first decision | 3.09 ns | 4.58 ns | 2.50 ns | |
+| Unit delay, from the shrinking windows | 0.98 ns | 1.36 ns | 0.74 ns | |
+| CPU time of one run | 221 s | 215 s | 187 s | |
 
 The figures come from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
-the layout of this commit. The extracted core is more than twice as slow as the schematic (65.7 ns
-at tt in the whole converter), because its wiring is far heavier than the schematic's estimates.
-A unit node carries about 5 fF of wire against 1 fF, so the unit delay is about 1.1 ns at tt
-against 0.58 ns, and each tap into the busy OR about 45 fF.
+the layout of this commit. The last bit comes about twice as late as in the schematic's whole
+conversions (65.7 ns at tt), because the wiring is heavier than the schematic's estimates. A unit
+node carries about 3.7 fF of wire against 1 fF, so the unit delay is about 0.98 ns at tt against
+0.58 ns, and each tap into the busy OR 11 to 31 fF.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 
