@@ -119,7 +119,7 @@ def flatten(subcircuits, name, mapping, prefix, devices, units, keep="delay_unit
             if body != ("vss" if kind == "n" else "vdd"):
                 sys.exit(f"{words[0]}: body on {body}, the slices tie it to the rail")
             devices.append({"name": prefix + words[0], "kind": kind, "d": drain, "g": gate, "s": source,
-                            "w": params["w"], "l": params["l"]})
+                            "w": params["w"], "l": params["l"], "nf": int(params.get("nf", 0))})
         else:
             sys.exit(f"{prefix}{words[0]}: no drawing for {model}")
     return devices, units
@@ -230,7 +230,7 @@ def fingers(width, most):
 
 
 def single_tile(device):
-    count = fingers(device["w"], FINGER_MAX[device["kind"]])
+    count = device["nf"] or fingers(device["w"], FINGER_MAX[device["kind"]])
     regions = [device["s"] if i % 2 == 0 else device["d"] for i in range(count + 1)]
     return Tile(device["kind"], regions, [device["g"]] * count, device["w"] / count, device["l"], device["name"])
 
@@ -244,12 +244,13 @@ def chained_tiles(devices, uses, first=None):
     chains = []
     for device in devices:
         chain = chains[-1] if chains else None
-        if device["w"] > FINGER_MAX[device["kind"]] or not chain or chain["big"] or \
+        big = device["w"] > FINGER_MAX[device["kind"]] or device["nf"] > 1
+        if big or not chain or chain["big"] or \
                 (chain["kind"], chain["w"], chain["l"]) != (device["kind"], device["w"], device["l"]) or \
                 len(set(chain["gates"] + [device["g"]])) > 2:
             chains.append({"kind": device["kind"], "w": device["w"], "l": device["l"], "names": [device["name"]],
                            "regions": [device["s"], device["d"]], "gates": [device["g"]],
-                           "big": device["w"] > FINGER_MAX[device["kind"]], "device": device})
+                           "big": big, "device": device})
             continue
         regions, gates = chain["regions"], chain["gates"]
         if device["s"] == regions[-1] or device["d"] == regions[-1]:
@@ -277,13 +278,20 @@ def chained_tiles(devices, uses, first=None):
 
 
 def pair_tile(first, second, order, most):
-    """Two devices on a shared source, in groups of two fingers around a drain."""
+    """Two devices on a shared source, in groups of two fingers around a drain.
+
+    A finger count given in the netlist (nf, the same on both) is kept, and must fill the groups.
+    """
     groups = math.ceil(first["w"] / (2 * most) - 1e-9)
-    if order == "common_centroid":
+    if first["nf"] or second["nf"]:
+        needed = 4 if order == "common_centroid" else 2
+        if first["nf"] != second["nf"] or first["nf"] % needed:
+            sys.exit(f"{first['name']}, {second['name']}: nf {first['nf']} and {second['nf']}, "
+                     f"a multiple of {needed} on both is needed")
+        groups = first["nf"] // 2
+    elif order == "common_centroid":
         groups = 2 * math.ceil(groups / 2)
-        sequence = ("ABBA" * groups)[:2 * groups]
-    else:
-        sequence = "AB" * groups
+    sequence = ("ABBA" * groups)[:2 * groups] if order == "common_centroid" else "AB" * groups
     regions, gates = [first["s"]], []
     for letter in sequence:
         device = first if letter == "A" else second
