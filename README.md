@@ -146,7 +146,7 @@ the layout of this commit. The last bit comes about twice as late as in the sche
 conversions (65.7 ns at tt), because the wiring is heavier than the schematic's estimates. A unit
 node carries about 3.7 fF of wire against 1 fF, so the unit delay is about 0.98 ns at tt against
 0.58 ns, and each tap into the busy OR 11 to 31 fF. The chain keeps its pulse: core_convert's deck
-at tt, run again by hand with pulse, u1, u2 and u10 saved, gave a unit delay (u1 to u2) of 0.94 ns,
+at tt, rerun in ngspice with pulse, u1, u2 and u10 saved, gave a unit delay (u1 to u2) of 0.94 ns,
 a one-shot of 2.45 d and a pulse leaving u10 at 3.64 d.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
