@@ -554,7 +554,8 @@ class CapBlock:
 
         left_units = [c["bottom"] for c in trim if c["top"] == inputs[0]]
         right_units = [c["bottom"] for c in trim if c["top"] == inputs[1]]
-        columns = 4
+        # wide and low, so that the block adds little to the core's height
+        columns = 8
         rows = math.ceil(len(left_units) / columns)
         counts = {}
         for net in left_units:

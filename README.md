@@ -111,9 +111,9 @@ needs it:
 - The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
   each drain), with a dummy transistor at each end.
 - The latch pairs are interdigitated.
-- The 64 trim capacitors form an 8 by 8 array, the inn half the mirror image of the inp half with
-  its wiring mirrored too, the smallest bits at the centre of each half and a ring of dummy units
-  tied to vss.
+- The 64 trim capacitors form an array of 16 columns and 4 rows, the inn half the mirror image of
+  the inp half with its wiring mirrored too, the smallest bits at the centre of each half and a
+  ring of dummy units tied to vss.
 - The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
   orientation. Neighbouring units meet on an edge track at their common side.
 
@@ -125,8 +125,8 @@ schematics with those loads, because signoff/sar_adc.toml does not take the layo
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 477 devices and 24 ports match |
-| Area (sar_core.area_um2) | 31,762 um2, 448 um by 75 um |
-| Wiring capacitance extracted | 1,382 fF |
+| Area (sar_core.area_um2) | 25,000 um2, 448 um by 59 um |
+| Wiring capacitance extracted | 1,435 fF |
 | Planted fault input_pair_halves_crossed | caught by LVS |
 
 The bench core_convert simulates the extracted core alone. Its inputs are 0.25 LSB apart at a
@@ -135,11 +135,11 @@ kit cells complete the loop. It fails unless done follows exactly ten strobes.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Last bit after the sampling edge (core_last_bit) | 133.4 ns | 191.6 ns | 99.9 ns | at most 250 ns |
-| First strobe after the sampling edge | 3.16 ns | 4.38 ns | 2.65 ns | |
-| Strobe to clkr at the first decision | 3.09 ns | 4.58 ns | 2.50 ns | |
+| Last bit after the sampling edge (core_last_bit) | 133.4 ns | 191.7 ns | 99.9 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.08 ns | 4.30 ns | 2.57 ns | |
+| Strobe to clkr at the first decision | 3.10 ns | 4.58 ns | 2.57 ns | |
 | Unit delay, from the shrinking windows | 0.98 ns | 1.36 ns | 0.74 ns | |
-| CPU time of one run | 221 s | 215 s | 187 s | |
+| CPU time of one run | 199 s | 203 s | 204 s | |
 
 The figures come from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
 the layout of this commit. The last bit comes about twice as late as in the schematic's whole
@@ -147,7 +147,7 @@ conversions (65.7 ns at tt), because the wiring is heavier than the schematic's 
 node carries about 3.7 fF of wire against 1 fF, so the unit delay is about 0.98 ns at tt against
 0.58 ns, and each tap into the busy OR 11 to 31 fF. The chain keeps its pulse: core_convert's deck
 at tt, rerun in ngspice with pulse, u1, u2 and u10 saved, gave a unit delay (u1 to u2) of 0.94 ns,
-a one-shot of 2.45 d and a pulse leaving u10 at 3.64 d.
+a one-shot of 2.44 d and a pulse leaving u10 at 3.63 d.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 
