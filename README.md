@@ -68,8 +68,8 @@ Figures that the benches print for the design review's findings:
 | Measured full scale (±) | 1.158 V | 1.160 V | 1.156 V | convert_dc |
 | Power shares, vdd and vref | 40.9 and 15.4 uW | | | model_agree |
 
-The clock generator was later written by hand around one delay unit, with the one-shot made of two
-instances of that unit. `signoff sim signoff/sar_adc.toml convert_main` on that netlist, one corner at
+The clock generator's netlist is now hand-written around one delay unit, with the one-shot made of
+two instances of that unit. `signoff sim signoff/sar_adc.toml convert_main` on that netlist, one corner at
 a time, gave the codes 47, 357, 622 and 932 at tt as before, and the same unit delay and first strobe
 at all three corners. The one-shot is wider, so the pulse leaves u10 at 2.41 d, 2.49 d and 2.37 d
 (tt, ss_cold, ff_hot), and cmp is held 2.37, 3.28 and 1.81 ns after clkr, with hold margins of 1.69,
