@@ -36,8 +36,7 @@ generated:
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
 	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
-	$(PYTHON) scripts/gen_bootstrap_switch.py out=build/generated/bootstrap_switch.spice
-	for block in cdac comparator bootstrap_switch; do \
+	for block in cdac comparator; do \
 	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
 	done
 

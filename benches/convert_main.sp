@@ -11,14 +11,14 @@ rref vrefext vrefbond 10
 lref vrefbond vref 1n
 
 * differential DC inputs about 0.6 V, one level per conversion, stepped during tracking
-* The first period only charges the bootstrap capacitors, and its conversion is not read.
-vinpsrc vinpext 0 pwl(0 0.0750 1010n 0.0750 1020n 0.4250 1510n 0.4250 1520n 0.7250 2010n 0.7250 2020n 1.0750)
-vinnsrc vinnext 0 pwl(0 1.1250 1010n 1.1250 1020n 0.7750 1510n 0.7750 1520n 0.4750 2010n 0.4750 2020n 0.1250)
+vinpsrc vinpext 0 pwl(0 0.0750 510n 0.0750 520n 0.4250 1010n 0.4250 1020n 0.7250 1510n 0.7250 1520n 1.0750)
+vinnsrc vinnext 0 pwl(0 1.1250 510n 1.1250 520n 0.7750 1010n 0.7750 1020n 0.4750 1510n 0.4750 1520n 0.1250)
 rinp vinpext vinp 500
 rinn vinnext vinn 500
 
 * 2 MHz sample clock, high while tracking
-vclks clksext 0 pulse({vdd} 0 250n 0.2n 0.2n 249.8n 500n)
+* It is low in the operating point, so the bootstrap capacitors start charged as after a running clock.
+vclks clksext 0 pulse(0 {vdd} 0 0.2n 0.2n 249.8n 500n)
 rclks clksext clks 50
 
 * trim code 16
@@ -50,9 +50,15 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
 + v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
 
-* reltol 3e-4, because at 1e-3 the latch resolved 1 to 2.5 mV inputs the wrong way
-.option trtol=1 klu reltol=3e-4
-.tran 5n 2510n
+* step guard: while the converter converts, a sine on a node of its own holds the time step near
+* 30 ps, so that no step runs through a latch's regeneration; elsewhere ngspice's own tolerances
+* (doc/notes/benches-step-guard.md, and GUARD_HZ in dsar/spice.py)
+bguard 0 guard i = (v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
+cguard guard 0 1p
+rguard guard 0 100k
+
+.option klu
+.tran 5n 2010n
 .control
 set num_threads=1
 run

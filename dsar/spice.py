@@ -1,5 +1,6 @@
 """Decks for the project's command benches, run through ngspice in batch mode."""
 
+import math
 import os
 import re
 import resource
@@ -32,15 +33,21 @@ def environment():
     }
 
 
-def supplies():
-    """Reference, supply and sample clock as the bench conditions give them."""
-    return """
-vsupply vddsrc 0 {vdd}
+def supplies(clock=None):
+    """Reference, supply and sample clock as the bench conditions give them.
+
+    clks is low in the operating point and rises at the start, so the bootstrap capacitors start
+    charged, as they are after a clock that has been running, and the first sampling edge is at
+    250 ns. clock replaces the 2 MHz source with another one from clksext.
+    """
+    clock = clock or "vclks clksext 0 pulse(0 {vdd} 0 0.2n 0.2n 249.8n 500n)"
+    return f"""
+vsupply vddsrc 0 {{vdd}}
 rsupply vddsrc vdd 1
-vrefsrc vrefext 0 {vref}
+vrefsrc vrefext 0 {{vref}}
 rref vrefext vrefbond 10
 lref vrefbond vref 1n
-vclks clksext 0 pulse({vdd} 0 250n 0.2n 0.2n 249.8n 500n)
+{clock}
 rclks clksext clks 50
 """
 
@@ -62,14 +69,30 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
     return " ".join(f"{time:.6e} {value:.7f}" for time, value in points)
 
 
-def run(env, name, body, saves, stop_ns, step_ns=5, reltol=3e-4):
+# Step guard. While the comparator's latch is still near balance, ngspice's error control lets
+# its step grow to a few tenths of a nanosecond, and one such step through the regeneration can
+# flip a decision or step over a whole strobe. While the converter converts, a sine on a node of
+# its own, which nothing else touches, holds the step near 30 ps, so the rest of the period runs
+# at ngspice's own tolerances (doc/notes/benches-step-guard.md).
+GUARD_HZ = 2.5e9
+CONVERTING = "(v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2})"
+
+
+def step_guard(active):
+    """A sine that holds the time step short while the expression active is 1.
+
+    It is a current into a capacitor, so that the node stays continuous when active switches.
+    """
+    return (f"bguard 0 guard i = {active} * 1m * sin({2 * math.pi * GUARD_HZ:.6g} * time)\n"
+            "cguard guard 0 1p\nrguard guard 0 100k\n")
+
+
+def run(env, name, body, saves, stop_ns, step_ns=5, reltol=None):
     """Write and run one deck in the bench folder; return its waveforms.
 
-    trtol = 1 keeps the latch's regeneration from being stepped over at a 5 ns print step.
-    At ngspice's own reltol (1e-3) the latch resolved inputs of 1 to 2.5 mV the wrong way in
-    whole conversions, so 3e-4 is the default; reltol=None leaves ngspice's own.
+    reltol=None keeps ngspice's own; the step guard in the body sets the step where it matters.
     """
-    options = "trtol=1 klu" + (f" reltol={reltol:g}" if reltol else "")
+    options = "klu" + (f" reltol={reltol:g}" if reltol else "")
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
@@ -105,6 +128,112 @@ def run(env, name, body, saves, stop_ns, step_ns=5, reltol=3e-4):
     return waves
 
 
+class Session:
+    """One ngspice process in pipe mode. The circuit is set up once, and a mismatch sample keeps
+    its draw, while sources are altered and the transient is run again."""
+
+    ERRORS = (r"^\s*Error", r"simulation\(s\) aborted", r"Transient op failed", r"timestep too small",
+              r"no such vector", r"unknown parameter", r"could not find")
+
+    def __init__(self, env, name, body, saves, options):
+        self.folder = env["folder"]
+        self.name = name
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(
+            f"{name}\n"
+            f".include \"{env['header']}\"\n"
+            f".include \"{env['netlist']}\"\n"
+            f".include \"{ROOT / 'blocks' / 'sar_adc.spice'}\"\n"
+            f"{body}\n"
+            f".save {' '.join(saves)}\n"
+            f".option {options}\n"
+            ".end\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.runs = 0
+        self.saves = " ".join(saves)
+        self.command("set num_threads=1")
+        self.command(f"source {deck.name}")
+        # an interactive transient keeps every node unless told otherwise
+        self.command(f"save {self.saves}")
+
+    def command(self, line):
+        """Send one control line and return what ngspice printed for it."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write(f"{line}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"{self.name}: ngspice has exited, see {self.log.name}") from error
+        printed = []
+        for text in self.process.stdout:
+            self.log.write(text)
+            if text.strip() == marker:
+                break
+            printed.append(text)
+        else:
+            raise SimulationError(f"{self.name}: ngspice stopped during '{line}', see {self.log.name}")
+        joined = "".join(printed)
+        for pattern in self.ERRORS:
+            match = re.search(pattern, joined, re.MULTILINE | re.IGNORECASE)
+            if match:
+                raise SimulationError(f"{self.name}: ngspice reported '{match.group(0).strip()}' "
+                                      f"for '{line}', see {self.log.name}")
+        return joined
+
+    def alter(self, name, value):
+        """A DC value, or a PWL list of (time, value) pairs."""
+        if isinstance(value, (list, tuple)):
+            points = " ".join(f"{time:.6e} {level:.6f}" for time, level in value)
+            self.command(f"alter @{name}[pwl] = [ {points} ]")
+        else:
+            self.command(f"alter {name} dc = {value:.9f}")
+
+    def tran(self, step_ns, stop_ns):
+        """Run the transient from a new operating point and return the saved waveforms."""
+        self.runs += 1
+        raw = self.folder / f"{self.name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.command(f"tran {step_ns}n {stop_ns}n")
+        self.command(f"write {raw.name} {self.saves}")
+        self.command("destroy all")
+        if not raw.exists():
+            raise SimulationError(f"{self.name}: run {self.runs} wrote no waveform, see {self.log.name}")
+        return rawfile.read(raw)
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        status = self.process.wait()
+        self.log.close()
+        if status != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {status}, see {self.log.name}")
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.cpu_before
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            return False
+        self.cpu = self.close()
+        return False
+
+
 def front_end(rst, eoc):
     """Switches, arrays, drivers, core and decap without the logic; rst and eoc name the nets
     that hold the core's reset pins, and the logic's pins carry their estimated loads."""
@@ -136,17 +265,12 @@ CONVERTER_SAVES = [
 DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]
 
 
-def converter_body(inputs, trim, common_mode=0.6, warmup=0):
-    """Whole converter with one differential input level per clks period.
-
-    warmup extra periods at the first level go ahead of the inputs. The bootstrap capacitors
-    charge only while clks is low, so the first conversion after power-up is not valid.
-    """
-    inputs = [inputs[0]] * warmup + list(inputs)
+def converter_body(inputs, trim, common_mode=0.6):
+    """Whole converter with one differential input level per clks period."""
     vinp = [common_mode + x / 2 for x in inputs]
     vinn = [common_mode - x / 2 for x in inputs]
     loads = "\n".join(f"cd{bit} d{bit} 0 10f" for bit in range(10))
-    return (supplies() + trim_pins(trim)
+    return (supplies() + trim_pins(trim) + step_guard(CONVERTING)
             + f"vinpsrc vinpext 0 pwl({staircase(vinp)})\n"
             + f"vinnsrc vinnext 0 pwl({staircase(vinn)})\n"
             + "rinp vinpext vinp 500\nrinn vinnext vinn 500\n"
