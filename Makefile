@@ -35,8 +35,8 @@ build/lvs/sar_core.spice: $(CORE_NETLISTS:%=blocks/%.spice)
 generated:
 	mkdir -p build/generated
 	$(PYTHON) scripts/gen_cdac.py --out build/generated/cdac.spice
-	$(PYTHON) scripts/gen_comparator.py out=build/generated/comparator.spice
-	for block in cdac comparator; do \
+	$(PYTHON) scripts/gen_trim_bank.py --out build/generated/trim_bank.spice
+	for block in cdac trim_bank; do \
 	    cmp build/generated/$$block.spice blocks/$$block.spice || exit 1; \
 	done
 
