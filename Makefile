@@ -17,19 +17,13 @@ build/sar_logic.v: rtl/sar_logic.sv scripts/synth_sar_logic.tcl
 build/sar_logic.spice: build/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/sar_logic.v $(HD_SPICE) build/sar_logic.spice
 
-# drawn core, and the netlist that LVS compares it with
-# The schematics keep their estimated wire loads (elements named cw) until the whole converter
-# simulates the extracted core, and nothing drawn stands for them, so LVS reads copies without.
-CORE_NETLISTS = sar_core comparator clock_generator delay_unit
+# drawn core
+CORE_NETLISTS = sar_core comparator trim_bank clock_generator delay_unit
 
-layout: build/layout/sar_core.gds build/lvs/sar_core.spice
+layout: build/layout/sar_core.gds
 
 build/layout/sar_core.gds: layout/sar_core.py $(CORE_NETLISTS:%=blocks/%.spice)
 	$(PYTHON) layout/sar_core.py
-
-build/lvs/sar_core.spice: $(CORE_NETLISTS:%=blocks/%.spice)
-	mkdir -p build/lvs
-	for block in $(CORE_NETLISTS); do sed '/^cw/d' blocks/$$block.spice > build/lvs/$$block.spice; done
 
 # committed netlists that a script types out must equal what it types out now
 generated:

@@ -123,8 +123,6 @@ xinp intp inp tail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=5.22 as=5.22 pd=36.
 xinn intn inn tail vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ as xinp
 xrstp intp strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clears the integrating node within the reset
 xrstn intn strobe_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cwire_intp intp vss 2f  $ 20 um met1 at 0.1 fF/um
-cwire_intn intn vss 2f
 
 * latch
 xpup latp intp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ holds the latch up until the preamp has integrated, long for matching
@@ -134,8 +132,6 @@ xxpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58
 xxnp latp latn latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 1/0.15 its mismatch alone gave 20 mV of offset
 xxnn latn latp latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xltail latch_tail strobe_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weaker than the pull-ups, so the latch waits for the preamp
-cwire_latp latp vss 1f  $ 10 um met1
-cwire_latn latn vss 1f
 
 * output drivers
 xoutpn outp latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ edge under 0.15 ns into 20 fF

@@ -7,7 +7,6 @@ xfirst_prst mid_p rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as
 xfirst_pin mid in mid_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfirst_nrst mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfirst_nin mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwire_mid mid vss 1f  $ 10 um of met1 at 0.1 fF/um
 
 * dummy load equal to the tap and its OR input
 xdummy_tapp mid_tap mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the tap below
@@ -20,7 +19,6 @@ xsecond_prst out_p rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 a
 xsecond_pin out mid out_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsecond_nrst out rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsecond_nin out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwire_out out vss 1f  $ 10 um of met1 at 0.1 fF/um
 
 * tap into the busy OR
 * An inverter's input load does not depend on which other OR inputs are high, as a NOR4 input's would.

@@ -7,9 +7,4 @@
 xcmp clkc clks inp inn trim0 trim1 trim2 trim3 trim4 outp outn vref vdd vss comparator
 xclk clks outp outn rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 eoc clkc cmp clkr done vdd vss
 + clock_generator
-
-* wire loads until the core is drawn, about 25 um of met1 each at 0.1 fF/um plus vias
-cwclkc clkc vss 3f
-cwoutp outp vss 2.5f
-cwoutn outn vss 2.5f
 .ends sar_core

@@ -99,9 +99,6 @@ def flatten(subcircuits, name, mapping, prefix, devices, units, keep="delay_unit
         return n if n in ("vdd", "vss") else prefix + n
 
     for words in subcircuits[name]["lines"]:
-        element = words[0].lower()
-        if element[0] == "c":
-            continue
         nets, model, params = parse_element(words)
         nets = [net(n) for n in nets]
         if model in subcircuits:
