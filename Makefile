@@ -48,10 +48,13 @@ pytest:
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+	signoff run signoff/sar_core.toml
 
 # the pending list is printed whatever the verdict, and the verdict is make's exit status
 test: all pytest
-	signoff run signoff/sar_adc.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/sar_adc.toml || status=1; \
+	signoff run signoff/sar_core.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status
 

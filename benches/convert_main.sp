@@ -47,8 +47,8 @@ cdrdy drdy 0 10f
 .save v(vinpext) v(vinnext) v(clks) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(drdy)
 + v(xadc.topp) v(xadc.topn) v(xadc.bp8) v(xadc.bp0) v(xadc.bn8) v(xadc.bn0)
 + v(xadc.cmp) v(xadc.clkr) v(xadc.done) v(xadc.eoc) v(xadc.dp7) v(xadc.dn7)
-+ v(xadc.xcore.clkc) v(xadc.xcore.xclk.busy) v(xadc.xcore.xclk.u1) v(xadc.xcore.xclk.u2)
-+ v(xadc.xcore.xclk.u9) v(xadc.xcore.xclk.u10) i(vsupply) i(vrefsrc)
++ v(xadc.xcore.clkc) v(xadc.xcore.xclk_busy) v(xadc.xcore.xclk_u1) v(xadc.xcore.xclk_u2)
++ v(xadc.xcore.xclk_u9) v(xadc.xcore.xclk_u10) i(vsupply) i(vrefsrc)
 
 * step guard: while the converter converts, a sine on a node of its own holds the time step near
 * 30 ps, so that no step runs through a latch's regeneration (doc/notes/benches-step-guard.md;

@@ -14,6 +14,8 @@ from dsar.converter import (CORE, LSB, capture_delay, cmp_hold, conversions,  # 
                             pulse_widths, unit_delay)
 from dsar.measure import code_error  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def cpu_seconds(folder):
     log = folder / "run.log"
@@ -28,6 +30,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     waves = rawfile.read(folder / "convert_main.raw")
+    rawfile.require(waves, rawfile.saved_vectors(ROOT / "benches" / "convert_main.sp"))
     records = conversions(waves, vdd)
     if len(records) != 4:
         raise SystemExit(f"{len(records)} conversions read, 4 expected")

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dsar import spice  # noqa: E402
-from dsar.converter import LSB, edges  # noqa: E402
+from dsar.converter import LSB, edges, pulse_widths, unit_delay  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUT_LSB = 0.25
@@ -21,7 +21,7 @@ def body():
     lines = [
         f'.include "{ROOT / "blocks" / "cdac.spice"}"',
         f'.include "{ROOT / "build" / "sar_logic.spice"}"',
-        spice.supplies(), spice.trim_pins(16),
+        spice.supplies(), spice.trim_pins(16), spice.step_guard(spice.converting("done")),
         f"vinpsrc vinpext 0 {COMMON_MODE + half:.7f}",
         f"vinnsrc vinnext 0 {COMMON_MODE - half:.7f}",
         "rinp vinpext inp 500\nrinn vinnext inn 500",
@@ -45,8 +45,10 @@ def body():
 def main():
     env = spice.environment()
     vdd = env["vdd"]
-    saves = ["v(clks)", "v(done)", "v(clkr)", "v(xcore.clkc)", "v(inp)", "v(inn)"]
-    waves = spice.run(env, "core_convert", body(), saves, STOP_NS, step_ns=1)
+    chain = "xcore.xclk_"
+    saves = ["v(clks)", "v(done)", "v(clkr)", "v(xcore.clkc)", "v(inp)", "v(inn)",
+             *[f"v({chain}{unit})" for unit in ("u1", "u2", "u10")]]
+    waves = spice.run(env, "core_convert", body(), saves, STOP_NS)
 
     falls = edges(waves, "clks", vdd / 2, -1, 200e-9, STOP_NS * 1e-9)
     if falls.size != 1:
@@ -66,6 +68,14 @@ def main():
         sys.exit(f"done came after {strobes.size} strobes and {captures.size} captures, "
                  f"with {late.size} strobes after it; exactly 10 are needed")
     print(f"last_bit_ns = {(done[0] - sampling) * 1e9:.2f}")
+    print(f"first_strobe_ns = {(strobes[0] - sampling) * 1e9:.2f}")
+
+    delay = unit_delay(waves, vdd, sampling, done[0], prefix=chain)
+    widths = pulse_widths(waves, chain + "u10", vdd, sampling, done[0])
+    if widths.size == 0:
+        sys.exit("no pulse left u10")
+    print(f"unit_delay_ns = {delay * 1e9:.3f}")
+    print(f"pulse_u10_over_d = {widths.min() / delay:.3f}")
 
 
 if __name__ == "__main__":

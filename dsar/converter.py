@@ -6,7 +6,8 @@ from . import rawfile
 from .measure import MeasureError, code_from_levels, crossings, sample
 
 LSB = 2.4 / 1024
-CORE = "xadc.xcore.xclk."
+# the clock generator's nets in the extracted core, which is flat (xclk/u1 is xclk_u1)
+CORE = "xadc.xcore.xclk_"
 
 
 def edges(waves, name, level, direction, start, stop):
@@ -52,10 +53,10 @@ def conversions(waves, vdd):
     return records
 
 
-def unit_delay(waves, vdd, start, stop):
+def unit_delay(waves, vdd, start, stop, prefix=CORE):
     """Median delay from u1's rising output to u2's."""
-    first = edges(waves, CORE + "u1", vdd / 2, +1, start, stop)
-    second = edges(waves, CORE + "u2", vdd / 2, +1, start, stop)
+    first = edges(waves, prefix + "u1", vdd / 2, +1, start, stop)
+    second = edges(waves, prefix + "u2", vdd / 2, +1, start, stop)
     delays = [s - f for f in first for s in second[second > f][:1]]
     if not delays:
         raise MeasureError("no pulse passed from u1 to u2")

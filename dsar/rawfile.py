@@ -90,3 +90,24 @@ def signal(waves, name):
         if candidate in waves:
             return waves[candidate]
     raise RawError(f"signal {name} is not in the raw file")
+
+
+def require(waves, names):
+    """Fail unless every vector in names is in the file, since ngspice drops a save of a missing node silently."""
+    missing = [name for name in names if name.lower() not in waves]
+    if missing:
+        raise RawError("saved but not in the raw file: " + " ".join(missing))
+
+
+def saved_vectors(deck):
+    """The vectors that a deck's .save lines name."""
+    lines = []
+    for raw in open(deck).read().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    names = [word for line in lines if line.lower().startswith(".save") for word in line.split()[1:]]
+    if not names:
+        raise RawError(f"{deck}: no .save line")
+    return names

@@ -78,7 +78,14 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
 # (doc/notes/benches-step-guard.md).
 RELTOL = 3e-4
 GUARD_HZ = 2.5e9
-CONVERTING = "(v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2})"
+
+
+def converting(done):
+    """1 while clks is low and the net done has not risen yet."""
+    return f"(v(clks) < {{vdd/2}}) * (v({done}) < {{vdd/2}})"
+
+
+CONVERTING = converting("xadc.done")
 
 
 def step_guard(active):
@@ -124,6 +131,7 @@ def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):
     if not raw.exists():
         raise SimulationError(f"{name}: no waveform written, see {log}")
     waves = rawfile.read(raw)
+    rawfile.require(waves, saves)
     waves["_cpu_s"] = cpu
     return waves
 
@@ -258,8 +266,8 @@ CONVERTER_SAVES = [
     "v(vinpext)", "v(vinnext)", "v(clks)", "v(vref)", "v(drdy)",
     *[f"v(d{bit})" for bit in range(10)],
     "v(xadc.topp)", "v(xadc.topn)", "v(xadc.cmp)", "v(xadc.clkr)", "v(xadc.done)", "v(xadc.eoc)",
-    "v(xadc.dp7)", "v(xadc.dn7)", "v(xadc.xcore.clkc)", "v(xadc.xcore.xclk.busy)",
-    "v(xadc.xcore.xclk.u1)", "v(xadc.xcore.xclk.u2)", "v(xadc.xcore.xclk.u10)",
+    "v(xadc.dp7)", "v(xadc.dn7)", "v(xadc.xcore.clkc)", "v(xadc.xcore.xclk_busy)",
+    "v(xadc.xcore.xclk_u1)", "v(xadc.xcore.xclk_u2)", "v(xadc.xcore.xclk_u10)",
     "i(vsupply)", "i(vrefsrc)",
 ]
 DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]

@@ -73,3 +73,19 @@ def test_missing_signal_and_header_fail(raws, tmp_path):
     junk.write_text("this is not a raw file\n")
     with pytest.raises(rawfile.RawError):
         rawfile.read(junk)
+
+
+def test_every_saved_vector_is_required(raws):
+    waves = rawfile.read(raws[0])
+    rawfile.require(waves, ["v(in)", "V(OUT)"])
+    with pytest.raises(rawfile.RawError, match=r"v\(x1.mid\)"):
+        rawfile.require(waves, ["v(in)", "v(x1.mid)", "v(out)"])
+
+
+def test_saved_vectors_of_a_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.save v(a) v(x1.b)\n+ i(vsupply)\n.SAVE v(c)\n.end\n")
+    assert rawfile.saved_vectors(deck) == ["v(a)", "v(x1.b)", "i(vsupply)", "v(c)"]
+    deck.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(rawfile.RawError, match="no .save"):
+        rawfile.saved_vectors(deck)
