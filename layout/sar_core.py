@@ -23,8 +23,10 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 SD = 0.29             # source or drain region, one contact with 0.06 either side
 STUB = 0.28           # met2 stub, encloses via2 by 0.04
 PIN_PITCH = 0.44      # least distance between two stubs
+SHARE = 0.14          # pins of one net this close share a stub, which overlaps by half its width
 TRACK = 0.33          # met3 track, encloses via2 by 0.065
 TRACK_PITCH = 0.66
+CHANNEL_PITCH = 1.0   # top channel, twice the slices' spacing, since long tracks couple mostly sideways
 BAR_PITCH = 0.46
 RAIL = 0.48
 TOP_INSET = 1.0       # the vdd rail's taps end this far from a slice's sides
@@ -341,8 +343,8 @@ class Slice:
 
         def clashes(x, tile):
             # pins of one net may share a stub; others keep a stub pitch apart
-            return any(1e-6 < abs(x + px - other[1]) < PIN_PITCH - 1e-6 or
-                       (abs(x + px - other[1]) <= 1e-6 and net != other[0])
+            return any(abs(x + px - other[1]) < PIN_PITCH - 1e-6 and
+                       (net != other[0] or abs(x + px - other[1]) > SHARE + 1e-6)
                        for net, px, _ in tile.pins for other in pins)
 
         for tile in tiles:
@@ -473,7 +475,9 @@ class Slice:
                 py = DIFF_FROM_RAIL + local if kind == "n" else top - DIFF_FROM_RAIL - local
                 via(cell, "via", x, py)
                 stub(cell, x, py, y)
-            via(cell, "via2", x, y)
+            # a shared stub takes one via2, since two overlapping cuts are no legal via
+            if not any(abs(x - other) <= SHARE + 1e-6 for other in spans.get(net, [])):
+                via(cell, "via2", x, y)
             spans.setdefault(net, []).append(x)
         for net, x in self.port_x.items():
             if net in ("vdd", "vss"):
@@ -857,11 +861,11 @@ def main():
         spans.setdefault(net, []).append(offset + bx)
     track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items()])
     channel = height + 0.6
-    block_y = channel + (max(track_of.values()) + 1) * TRACK_PITCH + 0.6
+    block_y = channel + (max(track_of.values()) + 1) * CHANNEL_PITCH + 0.6
     top.add(gdstk.Reference(block.cell, (offset, snap(block_y))))
 
     def track_y(net):
-        return channel + 0.3 + track_of[net] * TRACK_PITCH
+        return channel + 0.3 + track_of[net] * CHANNEL_PITCH
 
     for net, px, slice_top in pins:
         via(top, "via2", px, track_y(net))
