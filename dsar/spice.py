@@ -89,11 +89,11 @@ def step_guard(active):
             "cguard guard 0 1p\nrguard guard 0 100k\n")
 
 
-def converter_guard():
-    """The step guard of a whole-converter deck: 2.5 ns from each sampling edge of the 2 MHz clock,
-    and every strobe."""
+def converter_guard(core="xadc.xcore"):
+    """The step guard of a converter deck: 2.5 ns from each sampling edge of the 2 MHz clock, and
+    every strobe of the core instance core."""
     return ("vsampling sampling 0 pulse(0 1 249.5n 0.1n 0.1n 2n 500n)\n"
-            + step_guard("(v(sampling) + (v(xadc.xcore.clkc) > {vdd/2}))"))
+            + step_guard(f"(v(sampling) + (v({core}.clkc) > {{vdd/2}}))"))
 
 
 def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):
@@ -130,6 +130,7 @@ def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):
     if not raw.exists():
         raise SimulationError(f"{name}: no waveform written, see {log}")
     waves = rawfile.read(raw)
+    rawfile.require(waves, saves)
     waves["_cpu_s"] = cpu
     return waves
 
@@ -264,8 +265,8 @@ CONVERTER_SAVES = [
     "v(vinpext)", "v(vinnext)", "v(clks)", "v(vref)", "v(drdy)",
     *[f"v(d{bit})" for bit in range(10)],
     "v(xadc.topp)", "v(xadc.topn)", "v(xadc.cmp)", "v(xadc.clkr)", "v(xadc.done)", "v(xadc.eoc)",
-    "v(xadc.dp7)", "v(xadc.dn7)", "v(xadc.xcore.clkc)", "v(xadc.xcore.xclk.busy)",
-    "v(xadc.xcore.xclk.u1)", "v(xadc.xcore.xclk.u2)", "v(xadc.xcore.xclk.u10)",
+    "v(xadc.dp7)", "v(xadc.dn7)", "v(xadc.xcore.clkc)", "v(xadc.xcore.xclk_busy)",
+    "v(xadc.xcore.xclk_u1)", "v(xadc.xcore.xclk_u2)", "v(xadc.xcore.xclk_u10)",
     "i(vsupply)", "i(vrefsrc)",
 ]
 DRIVE_SAVES = [f"v(xadc.{side}{bit})" for side in ("dp", "dn") for bit in range(9)]

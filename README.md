@@ -184,6 +184,66 @@ the MSB the 256-unit bottom plate bp8 falls with a time constant of about 0.4 ns
 by 11 mV and recovers within 3 ns. Busy has no gap between strobes, u10 fires only in the first
 window, and the ten strobes end about 63 ns after the edge.
 
+## Core layout
+
+The comparator, the decision latch and the clock generator are drawn as one cell, sar_core, by
+layout/sar_core.py with gdstk. `make layout` writes build/layout/sar_core.gds, which is not
+committed. The script reads blocks/sar_core.spice and the netlists that it includes, so a new size
+or finger count in the comparator's netlist moves the layout with it.
+
+Each block is drawn as a slice: NMOS along the vss rail at the bottom, PMOS in an n-well under the
+vdd rail at the top, and met3 tracks over both, which met2 stubs from the devices reach.
+Transistors in series or in parallel share a diffusion, and a net that only joins two of them gets
+no contact. A net that leaves its slice climbs to the top edge in a free column within its own
+reach. The slices stand in one row, and a channel of tracks above them joins their ports, the trim
+capacitors and the delay capacitor of the late clks copy. The matching is drawn where the core
+needs it:
+
+- The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
+  each drain), with a dummy transistor at each end.
+- The latch pairs are interdigitated.
+- The 64 trim capacitors form an array of 16 columns and 4 rows, the inn half the mirror image of
+  the inp half with its wiring mirrored too, the smallest bits at the centre of each half and a
+  ring of dummy units tied to vss.
+- The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
+  orientation. Neighbouring units meet on an edge track at their common side.
+
+LVS compares the layout with copies of the schematics less their estimated wire loads (elements
+named cw), which `make layout` writes to build/lvs. The whole converter still simulates the
+schematics with those loads, because signoff/sar_adc.toml does not take the layout yet.
+
+| Check (`signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults`) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 477 devices and 24 ports match |
+| Area (sar_core.area_um2) | 25,000 um2, 448 um by 59 um |
+| Wiring capacitance extracted | 1,435 fF |
+| Planted fault input_pair_halves_crossed | caught by LVS |
+
+The bench core_convert simulates the extracted core alone. Its inputs are 0.25 LSB apart at a
+common mode of 0.6 V on both capacitor arrays, with every bottom plate at vref, and sar_logic's
+kit cells complete the loop. It fails unless done follows exactly ten strobes.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Last bit after the sampling edge (core_last_bit) | 133.4 ns | 191.7 ns | 99.9 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.08 ns | 4.30 ns | 2.57 ns | |
+| Strobe to clkr at the first decision | 3.10 ns | 4.58 ns | 2.57 ns | |
+| Unit delay, from the shrinking windows | 0.98 ns | 1.36 ns | 0.74 ns | |
+| CPU time of one run | 199 s | 203 s | 204 s | |
+
+The figures come from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
+the layout of this commit. The last bit comes about twice as late as in the schematic's whole
+conversions (65.7 ns at tt), because the wiring is heavier than the schematic's estimates. A unit
+node carries about 3.7 fF of wire against 1 fF, so the unit delay is about 0.98 ns at tt against
+0.58 ns, and each tap into the busy OR 11 to 31 fF. The chain keeps its pulse: core_convert's deck
+at tt, rerun in ngspice with pulse, u1, u2 and u10 saved, gave a unit delay (u1 to u2) of 0.94 ns,
+a one-shot of 2.44 d and a pulse leaving u10 at 3.63 d.
+
+![Layout of sar_core](doc/plots/sar_core_layout.png)
+
+The plot is drawn by layout/plot_sar_core.py from the layout of this commit.
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -214,6 +274,7 @@ the best a run can end in is SIGNOFF OPEN.
 | `make crossings` | runs the blocks' shortest benches at six crossings and the pulse leaving u10 over 20 mismatch samples at tt, outside CI (about an hour, logs in build/crossings/) |
 | `make trim-extremes` | plants a comparator offset for trim code 0 and for 31 on copies of the project, then runs the trim search and eight DC conversions on each (about 30 minutes) |
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
+| `make layout` | draws the core (build/layout/sar_core.gds) and writes the netlists that LVS compares it with (build/lvs/) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
 The comparator and clock generator testbenches run at tt, and their `.lib` line takes ss_cold or
@@ -228,6 +289,7 @@ The sizing tables in char/ come from `python3 char/sweep.py`.
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level sar_adc.spice |
 | rtl/ | sar_logic in SystemVerilog |
+| layout/ | the gdstk script that draws the core, and its plot |
 | scripts/ | the scripts that type out the cdac and trim bank netlists, logic synthesis, the Verilog-to-SPICE step and the waveform plot |
 | benches/ | sign-off benches (decks and their Python) |
 | dsar/ | measurement code (raw-file reader, conversion reader, code error, settling residual, SNDR, supply power, trim search) |
