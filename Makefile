@@ -65,10 +65,11 @@ crossings: logic
 	exit $$status
 
 # A comparator offset planted by a patch on a copy of the project must be met by trim code 0 or
-# 31 (within one), and convert_dc's rows must hold after that trim.
+# 31 (within one), and convert_dc's rows must hold after that trim. The copy's core is drawn
+# again from the patched netlist, since the whole converter simulates the extracted core.
 TRIM_EXTREMES = 0 31
 
-trim-extremes: logic
+trim-extremes: logic layout
 	mkdir -p build/trim_extremes
 	status=0; \
 	for code in $(TRIM_EXTREMES); do \
@@ -76,7 +77,7 @@ trim-extremes: logic
 	    rm -rf $$copy; mkdir -p $$copy/build; \
 	    rsync -a --exclude /build --exclude /.git ./ $$copy/ || exit 1; \
 	    cp build/sar_logic.v build/sar_logic.spice $$copy/build/ || exit 1; \
-	    (cd $$copy && patch -p1 < tests/cases/trim_code_$$code.patch) || exit 1; \
+	    (cd $$copy && patch -p1 < tests/cases/trim_code_$$code.patch && $(MAKE) -s layout) || exit 1; \
 	    (cd $$copy && signoff sim signoff/sar_adc.toml convert_dc --corner tt -j 1 --out build/run) \
 	        > $$copy.log 2>&1 || status=1; \
 	    cat $$copy.log $$copy/build/run/spec/convert_dc/tt/command.log; \
