@@ -28,8 +28,9 @@ one ln 2 less settling for each later bit.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads, the SAR
-register on the kit's cell transistors). None is from an extracted layout yet, and none from
-the model, which is not written yet. Unless a row says otherwise, the figures are from the CI
+register on the kit's cell transistors), and none from the model, which is not written yet.
+signoff/sar_adc.toml now simulates the extracted core instead, and the figures of the whole
+converter on it that have been run so far are in the core layout section below. Unless a row says otherwise, the figures are from the CI
 run of commit 65e8b86 (`.ci/run` on a clean clone, `signoff run signoff/sar_adc.toml`,
 2026-12-25), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C,
 high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C).
@@ -120,9 +121,9 @@ Each block is drawn as a slice: NMOS along the vss rail at the bottom, PMOS in a
 vdd rail at the top, and met3 tracks over both, which met2 stubs from the devices reach.
 Transistors in series or in parallel share a diffusion, and a net that only joins two of them gets
 no contact. A net that leaves its slice climbs to the top edge in a free column within its own
-reach. The slices stand in one row, and a channel of tracks above them joins their ports, the trim
-capacitors and the delay capacitor of the late clks copy. The matching is drawn where the core
-needs it:
+reach, and two pins of one net less than 0.14 um apart share a stub. The slices stand in one row,
+and a channel of tracks at 1 um pitch above them joins their ports, the trim capacitors and the
+delay capacitor of the late clks copy. The matching is drawn where the core needs it:
 
 - The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
   each drain), with a dummy transistor at each end.
@@ -133,37 +134,53 @@ needs it:
 - The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
   orientation. Neighbouring units meet on an edge track at their common side.
 
-LVS compares the layout with copies of the schematics less their estimated wire loads (elements
-named cw), which `make layout` writes to build/lvs. The whole converter still simulates the
-schematics with those loads, because signoff/sar_adc.toml does not take the layout yet.
+LVS compares the layout with blocks/sar_core.spice and the netlists that it includes. Now that the
+core is drawn, those schematics carry no estimated wire loads, and signoff/sar_adc.toml simulates
+the extracted core in every whole-converter row.
 
 | Check (`signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults`) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 477 devices and 24 ports match |
-| Area (sar_core.area_um2) | 25,000 um2, 448 um by 59 um |
-| Wiring capacitance extracted | 1,435 fF |
+| Area (sar_core.area_um2) | 28,465 um2, 452 um by 67 um |
+| Wiring capacitance extracted | 1,398 fF |
 | Planted fault input_pair_halves_crossed | caught by LVS |
 
-The bench core_convert simulates the extracted core alone. Its inputs are 0.25 LSB apart at a
-common mode of 0.6 V on both capacitor arrays, with every bottom plate at vref, and sar_logic's
-kit cells complete the loop. It fails unless done follows exactly ten strobes.
+The bench core_convert simulates the extracted core alone, under the same options and step guard
+as the other benches. Its inputs are 0.25 LSB apart at a common mode of 0.6 V on both capacitor
+arrays, with every bottom plate at vref, and sar_logic's kit cells complete the loop. It fails
+unless done follows exactly ten strobes.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Last bit after the sampling edge (core_last_bit) | 133.4 ns | 191.7 ns | 99.9 ns | at most 250 ns |
-| First strobe after the sampling edge | 3.08 ns | 4.30 ns | 2.57 ns | |
-| Strobe to clkr at the first decision | 3.10 ns | 4.58 ns | 2.57 ns | |
-| Unit delay, from the shrinking windows | 0.98 ns | 1.36 ns | 0.74 ns | |
-| CPU time of one run | 199 s | 203 s | 204 s | |
+| Last bit after the sampling edge (core_last_bit) | 91.6 ns | 131.8 ns | 69.9 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.06 ns | 4.25 ns | 2.56 ns | |
+| Unit delay d (u1 to u2) | 0.600 ns | 0.834 ns | 0.462 ns | |
+| Narrowest pulse leaving u10, over d | 3.01 | 3.20 | 2.80 | |
+| CPU time of one run | 123 s | 117 s | 74 s | |
 
-The figures come from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
-the layout of this commit. The last bit comes about twice as late as in the schematic's whole
-conversions (65.7 ns at tt), because the wiring is heavier than the schematic's estimates. A unit
-node carries about 3.7 fF of wire against 1 fF, so the unit delay is about 0.98 ns at tt against
-0.58 ns, and each tap into the busy OR 11 to 31 fF. The chain keeps its pulse: core_convert's deck
-at tt, rerun in ngspice with pulse, u1, u2 and u10 saved, gave a unit delay (u1 to u2) of 0.94 ns,
-a one-shot of 2.44 d and a pulse leaving u10 at 3.63 d.
+The whole converter on the extracted core, from convert_main:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes of -1.05, -0.35, +0.25 and +0.95 V | 46, 357, 624, 935 | 47, 357, 623, 934 | 45, 357, 625, 937 |
+| Code error (main_tt, main_corners) | 0.138 LSB | 0.296 LSB | 0.183 LSB |
+| Last bit after the sampling edge | 85.5 ns | 118.3 ns | 66.8 ns |
+| Unit delay d | 0.600 ns | 0.834 ns | 0.463 ns |
+| Narrowest pulse leaving u10, over d | 3.00 | 3.20 | 2.80 |
+| Cmp hold after clkr, capture delay, hold margin | 3.34, 0.73, 2.61 ns | 4.72, 1.04, 3.68 ns | 2.56, 0.60, 1.97 ns |
+| ngspice time per conversion (one thread, shared cores) | 103 s | 123 s | 69 s |
+
+All these figures come from `signoff sim signoff/sar_core.toml core_convert` and `signoff sim
+signoff/sar_adc.toml convert_main`, one corner at a time, on the layout of commit acd6d92. The
+blocks were first sized for the schematic's wire estimates, and on the drawn core d was 0.94 ns at
+tt and the last bit 127 ns in convert_main. They are now sized for the extracted wiring
+(doc/notes/sar_core-layout-parasitics.md), so d is again at least the schematic's 0.581, 0.797 and
+0.442 ns, which the DAC's settling was checked with. The last bit is still 25 to 30% later than
+the schematic's 67.6, 92.6 and 52.8 ns, mostly in the comparator's decision and in the path from
+the last unit through the busy OR to clkc. The drawn wiring also costs power. `signoff sim signoff/sar_adc.toml model_agree --corner
+tt` on the same commit gives 93.6 uW (81.9 uW from vdd and 11.7 uW from vref) against the
+specification's 65 uW and the schematic's 55.8 uW, so the power row now misses.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 
@@ -186,18 +203,19 @@ valid. The trim code is found once per die by the ramp procedure in dsar/trim.py
 
 ## Building and testing
 
-The project needs ngspice, Yosys (with read_slang built in), Python 3 with NumPy, pytest and
-matplotlib, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The project needs ngspice, Yosys (with read_slang built in), Magic, netgen and KLayout, Python 3
+with NumPy, pytest, matplotlib and gdstk, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command.
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending,
 the best a run can end in is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the logic netlist, checks the generated netlists against their scripts, runs pytest, runs `signoff run signoff/sar_adc.toml` and prints signoff/pending |
+| `make test` | builds the logic netlist and the core's layout, checks the generated netlists against their scripts, runs pytest, runs `signoff run` on signoff/sar_adc.toml and on signoff/sar_core.toml, and prints signoff/pending |
 | `make convert` | runs the whole converter at tt on four DC inputs and prints the codes and figures |
 | `make decision2` | bisects the whole converter at tt to within 1 uV of the decision-2 threshold and prints dp7, dn7 and the code (about 15 minutes) |
 | `make logic` | synthesises sar_logic and types it out as SPICE of kit cells (build/) |
-| `make layout` | draws the core (build/layout/sar_core.gds) and writes the netlists that LVS compares it with (build/lvs/) |
+| `make layout` | draws the core (build/layout/sar_core.gds) |
 
 The block testbenches in sim/ run from the repository root with `ngspice -b sim/tb_NAME.sp`.
 The comparator and clock generator testbenches run at tt, and their `.lib` line takes ss_cold or

@@ -12,4 +12,71 @@ Every slice had the height of the tallest one, so that the rails lined up, and t
 
 The units now abut and meet on an edge track at one height in every slice of the chain. Each slice has its own height and exports vdd, and its tracks lie over the two tiers instead of in a channel between them. Transistors in series or in parallel share a diffusion, a net between two of them gets no contact, and NMOS and PMOS pins of one net may share a stub. A net that leaves a slice climbs to the top edge in a free column within its own reach. The comparator from its clock inverter on is one slice. In the clock generator's netlist the tap inverter of pulse stands beside the pulse driver, and the clkc and done gates stand ahead of the decision latch, so the layout puts them beside the comparator and busy is the one net that crosses the chain.
 
-After these changes a unit node carries about 3.7 fF of wiring, pulse 6 fF, clkc 19 fF, outp and outn 24 fF, busy 56 fF and the taps 11 to 31 fF. The unit delay is still well above the schematic's, so the extracted core converts about twice as slowly as the schematic. The figures are in the README.
+After these changes a unit node carried about 3.7 fF of wiring, pulse 6 fF, clkc 19 fF, outp and outn 24 fF, busy 56 fF and the taps 11 to 31 fF. The core converted, but about twice as slowly as the schematic, and the next section covers the resizing that followed.
+
+## Still slow: sizes for 1 fF of wire
+
+The blocks were sized for the schematic's estimates (1 fF on a unit node, 2.5 to 3 fF on clkc, outp and outn), so on the extracted core the unit delay d was 0.94 ns at tt against 0.58 ns. Every decision also lost about 2.4 ns outside the chain. A deck of the whole converter with one conversion of +0.25 V and the loop's nets saved, run in ngspice in /tmp on the extracted core and on the schematic with no wire loads, split a decision as follows at tt (ns, decision 1):
+
+| Step | Schematic, no wire | Extracted, first sizes | Extracted, now |
+|---|---|---|---|
+| clkc rises to outp or outn (comparator) | 0.84 | 1.42 | 1.38 |
+| outp to valid (set detect and latch) | 0.30 | 0.80 | 0.46 |
+| valid to clkr (t_setup and clkr driver) | 0.20 | 0.34 | 0.30 |
+| clkr to pulse | 0.12 | 0.22 | 0.23 |
+| u10 falls to clkc rises (tap, OR, busy, clkc) | 0.43 | 1.48 | 0.97 |
+| pulse width w | 1.14 | 2.30 | 1.48 |
+| d | 0.47 | 0.94 | 0.60 |
+
+Busy rose 1.15 ns after pulse, against 0.21 ns in the schematic, because busy's 56 fF had a minimum inverter and 15 fF of it coupled to pulse_tap, which switches the other way. The taps' minimum PMOS took 0.3 to 0.55 ns to charge their wires at the end of a window.
+
+## Fix for the sizes
+
+We resized each stage for its extracted load and moved the busy OR in the netlist, which the layout follows:
+
+| Where | Change | Reason |
+|---|---|---|
+| Delay unit stages | NMOS L 0.36 to 0.48, PMOS L 0.36 to 0.15, W 0.42 | d back above 0.58 ns with less gate charge than wider devices; long NMOS with short PMOS keeps d over the corners near the schematic's ratios, which equal lengths do not (a chain of ten units with the extracted unit's capacitances lumped gave 0.61, 0.87 and 0.44 ns at L 0.23 for both) |
+| Taps, the pulse tap and the units' dummy taps | PMOS 0.42 to 0.84; the dummy OR gates 0.84 as the NAND inputs | the tap's rise into 12 to 26 fF ends every window |
+| Busy OR NAND3 and NAND4 | 0.42 to 0.84, both kinds | four NMOS in series fall at the end of a window |
+| Busy OR NOR3, busy driver | NOR3 PMOS 1.26 to 2.52, NMOS 0.42 to 0.84; inverter 0.84/0.42 to 2.52/1.26 | busy runs about 100 um to the clkc and done gates |
+| clkc NOR3 | PMOS 1.26 to 2.52, NMOS 0.42 to 0.84 | its rise starts every strobe |
+| Set detect, latch, valid | NAND3 NMOS and cpb/cnb NMOS 0.42 to 0.84, valid PMOS 0.84 to 1.68 | cpb carries the cmp driver and 12 fF of wire, valid 13 fF |
+| clkr driver, pulse driver | 1.68/0.84 to 2.52/1.26; 0.84/0.42 to 1.68/0.84 | clkr carries 15 fF of wire beside the flops' 40 fF, pulse 15 fF |
+| Comparator output drivers | 1/2 to 1.5/3 | outp and outn carry 21 to 24 fF |
+| Busy OR in the netlist | moved ahead of the chain, busy's driver first and the first NAND last | busy falls from 56 to 23 fF, and the taps that switch most (pulse, u1, u2, u3) are 12 to 20 fF |
+
+The one-shot keeps its two unit copies, so w follows d (2.47 d at tt and 2.51 d at ss_cold in the deck above, and u1's pulse is 2.55 d at ff_hot in core_convert). t_setup keeps its three inverters: cmp now leads clkr by 0.29 ns at tt in the deck above, against 0.16 ns on the schematic with no wire loads, and that lead is the flops' setup margin.
+
+The layout script lets two pins of one net that lie within 0.14 um share a stub with one via2. Before, a unit whose NMOS are longer than its PMOS could not align its two tiers' pins and grew from 13.5 to 17.3 um. The top channel's tracks are now at 1 um pitch instead of 0.66 um, because most of a long track's capacitance is to its neighbours; this took busy from 26 to 23 fF and the far taps from 29 to 32 fF down to 24 to 26 fF. The core is 452 um by 67 um (28,465 um2 by signoff), and 1,398 fF of wiring is extracted.
+
+## Results
+
+`signoff sim signoff/sar_adc.toml convert_main` and `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on the extracted core before (commit 5bb5c64) and after (commit acd6d92) the resizing. The schematic's figures are those of the README's results (CI run of commit 65e8b86, with the estimated wire loads).
+
+| convert_main | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes before | 46, 357, 624, 935 | 47, 357, 623, 934 | 45, 357, 625, 937 |
+| Codes after | 46, 357, 624, 935 | 47, 357, 623, 934 | 45, 357, 625, 937 |
+| Code error before, after (LSB) | 0.138, 0.138 | 0.296, 0.296 | 0.183, 0.183 |
+| d: schematic, before, after (ns) | 0.581, 0.940, 0.600 | 0.797, 1.300, 0.834 | 0.442, 0.712, 0.463 |
+| Pulse leaving u10 over d: schematic, before, after | 2.36, 3.63, 3.00 | 2.49, 3.79, 3.20 | 2.34, 3.42, 2.80 |
+| Last bit: schematic, before, after (ns) | 67.6, 127.2, 85.5 | 92.6, 178.4, 118.3 | 52.8, 96.6, 66.8 |
+| Cmp hold after clkr: schematic, before, after (ns) | 2.36, 5.01, 3.34 | 3.28, 7.16, 4.72 | 1.81, 3.73, 2.56 |
+| Hold margin: schematic, before, after (ns) | 1.66, 4.25, 2.61 | 2.30, 6.06, 3.68 | 1.23, 3.11, 1.97 |
+| ngspice time per conversion, before, after (s) | 187, 103 | 251, 123 | 143, 69 |
+
+| core_convert | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Last bit before, after (ns) | 133.6, 91.6 | 191.7, 131.8 | 98.5, 69.9 |
+| d before, after (ns) | 0.940, 0.600 | 1.301, 0.834 | 0.714, 0.462 |
+| Pulse leaving u10 over d, after | 3.01 | 3.20 | 2.80 |
+| CPU of the run before, after (s) | 207, 123 | 253, 117 | 144, 74 |
+
+The time per conversion is convert_post's sim_s_per_conversion, ngspice's elapsed time on one thread divided by the four conversions, on cores shared with other simulations.
+
+The last bit is still 25 to 30% later than in the schematic. About 5 ns of it at tt is the comparator's decision, which slows from 0.84 to 1.38 ns on its drawn internal nodes (13 fF on intp and intn, 12 fF on latp and latn against 1 to 2 fF), about 5 ns the path from the last unit through the tap, OR and busy to clkc, and about 4 ns the latch, t_setup and clkr.
+
+## Power
+
+The drawn wiring also costs power, and this is not solved. `signoff sim signoff/sar_adc.toml model_agree --corner tt` on commit acd6d92 gives power_uw = 93.6 (81.9 uW from vdd, 11.7 uW from vref) against the specification's 65 uW, where the schematic gave 55.8 uW, so the power row misses on the extracted core. The convert_main run at tt above draws 82.6 uW from vdd and 15.6 uW from vref (98.1 uW in all) averaged over its last three periods (dsar.power.supply_power on convert_main.raw), against 43.0 and 12.8 uW in the schematic's model_agree and the specification's 65 uW. The deck of one conversion above drew 81.6 uW from vdd before the resizing and 78.5 uW after it, over its first period, and 40.2 uW on the schematic with no wire loads. Each net's extracted capacitance times vdd times half the voltage that the net travels in that conversion, summed over the core's nets, comes to about 18 pJ (36 uW at 2 MS/s) after the resizing and 22 pJ before. The largest shares are busy, the taps, clear_b, clkc, pulse, outp and outn and the comparator's integrating nodes, each switching about ten times a conversion.
