@@ -178,9 +178,10 @@ tt and the last bit 127 ns in convert_main. They are now sized for the extracted
 (doc/notes/sar_core-layout-parasitics.md), so d is again at least the schematic's 0.581, 0.797 and
 0.442 ns, which the DAC's settling was checked with. The last bit is still 25 to 30% later than
 the schematic's 67.6, 92.6 and 52.8 ns, mostly in the comparator's decision and in the path from
-the last unit through the busy OR to clkc. The drawn wiring also costs power. `signoff sim signoff/sar_adc.toml model_agree --corner
-tt` on the same commit gives 93.6 uW (81.9 uW from vdd and 11.7 uW from vref) against the
-specification's 65 uW and the schematic's 55.8 uW, so the power row now misses.
+the last unit through the busy OR to clkc. The drawn wiring also costs power. `signoff sim
+signoff/sar_adc.toml model_agree --corner tt` on the same commit gives 93.6 uW (81.9 uW from vdd
+and 11.7 uW from vref) against the specification's 65 uW and the schematic's 55.8 uW, so the power
+row now misses.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 
