@@ -3,9 +3,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dsar import spice  # noqa: E402
+from dsar import rawfile, spice  # noqa: E402
 from dsar.converter import LSB, edges, pulse_widths, unit_delay  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +32,10 @@ def body():
         "xdacp inp vref vref vref vref vref vref vref vref vref vref 0 cdac",
         "xdacn inn vref vref vref vref vref vref vref vref vref vref 0 cdac",
         "",
-        f"xcore vdd 0 vref clks inp inn trim0 trim1 trim2 trim3 trim4 {resets} eoc cmp clkr done sar_core",
+        "* the core's own supply currents",
+        "vcorevdd vdd vddcore 0",
+        "vcorevref vref vrefcore 0",
+        f"xcore vddcore 0 vrefcore clks inp inn trim0 trim1 trim2 trim3 trim4 {resets} eoc cmp clkr done sar_core",
         f"xlogic clks clkr cmp done {bits} {resets} eoc d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy vdd 0 sar_logic",
         "",
         "* wire loads between core and logic as in the top level, driver inputs and outputs",
@@ -47,7 +52,7 @@ def main():
     vdd = env["vdd"]
     chain = "xcore.xclk_"
     saves = ["v(clks)", "v(done)", "v(clkr)", "v(xcore.clkc)", "v(inp)", "v(inn)",
-             *[f"v({chain}{unit})" for unit in ("u1", "u2", "u10")]]
+             *[f"v({chain}{unit})" for unit in ("u1", "u2", "u10")], "i(vcorevdd)", "i(vcorevref)"]
     waves = spice.run(env, "core_convert", body(), saves, STOP_NS)
 
     falls = edges(waves, "clks", vdd / 2, -1, 200e-9, STOP_NS * 1e-9)
@@ -69,6 +74,14 @@ def main():
                  f"with {late.size} strobes after it; exactly 10 are needed")
     print(f"last_bit_ns = {(done[0] - sampling) * 1e9:.2f}")
     print(f"first_strobe_ns = {(strobes[0] - sampling) * 1e9:.2f}")
+
+    # energy of one conversion, from just before the sampling edge to the end of the run
+    start = sampling - 1e-9
+    inside = waves["time"] >= start
+    time = waves["time"][inside]
+    for label, source, volts in (("vdd", "vcorevdd", vdd), ("vref", "vcorevref", env["vref"])):
+        current = rawfile.signal(waves, f"i({source})")[inside]
+        print(f"core_{label}_energy_pj = {np.trapezoid(current, time) * volts * 1e12:.3f}")
 
     delay = unit_delay(waves, vdd, sampling, done[0], prefix=chain)
     widths = pulse_widths(waves, chain + "u10", vdd, sampling, done[0])
