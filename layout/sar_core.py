@@ -307,28 +307,6 @@ def dummy_tile(kind, w, l):
 
 # slices
 
-def assign_channel(spans, below, gap=0.8):
-    """Left-edge packing under vertical constraints: below[n] holds nets whose track must lie under n's.
-
-    A stub from the lower row and one from the upper row less than a stub pitch apart must not
-    overlap, so the lower one's net takes the lower track. Returns None on a cyclic constraint.
-    """
-    track_of, remaining, track = {}, sorted(spans, key=lambda s: s[1]), 0
-    while remaining:
-        end, placed = None, []
-        for net, left, right in remaining:
-            if all(track_of.get(other, track) < track for other in below.get(net, ())) and \
-                    (end is None or end + gap <= left):
-                track_of[net] = track
-                end = right
-                placed.append(net)
-        if not placed:
-            return None
-        remaining = [span for span in remaining if span[0] not in placed]
-        track += 1
-    return track_of
-
-
 def assign_tracks(spans, gap=0.8):
     """Left-edge packing of net spans (net, left, right) onto tracks; returns net -> track."""
     ends, track_of = [], {}
@@ -702,16 +680,6 @@ class CapBlock:
 
 SLICE_TILES = 40
 
-# The clock generator's first group breaks into three slices: the clkc and done gates, which sit
-# beside the comparator's clock input, the resolved-output detect and latch, beside its outputs,
-# and t_setup with the clkr driver, which abuts the one-shot in the lower row.
-BREAKS = ("xoutpinvp", "xsetup1p")
-
-# Upper row, left to right, each slice turned by 180 degrees so that its ports face the channel
-# and its signal runs right to left. The loop closes across the channel: clkr leaves the latch
-# slice above the one-shot, and busy leaves the OR below the clkc gates.
-UPPER_ROW = ("clock_generator_0_1", "comparator_core", "clock_generator_0_0", "comparator_1", "comparator_0")
-
 
 def chunks(tiles):
     """Tiles in netlist order, a slice's worth at a time, so that no slice needs many tracks."""
@@ -801,9 +769,7 @@ def main():
     plan.append({"name": "comparator_core", "tiles": tiles[split:]})
     for number, group in enumerate(groups):
         entering = unit_runs[number - 1][-1]["ports"]["out"] if number > 0 else None
-        starts = [0] + [i for i, d in enumerate(group) if d["name"].split("/")[-1] in BREAKS] + [len(group)]
-        pieces = [chunk for a, b in zip(starts, starts[1:]) if b > a
-                  for chunk in chunks(chained_tiles(group[a:b], uses, first=entering if a == 0 else None))]
+        pieces = list(chunks(chained_tiles(group, uses, first=entering)))
         for k, chunk in enumerate(pieces):
             entry = {"name": f"clock_generator_{number}_{k}", "tiles": chunk}
             if k == 0 and number > 0:
@@ -854,7 +820,7 @@ def main():
                 if net not in shared and net not in ("vdd", "vss") and (users[net] - {index} or net in core_ports):
                     shared.append(net)
         shared.insert(0, "vdd")
-        if entry["name"] in ("clock_generator_0_0", "clock_generator_1_0"):
+        if entry["name"] == "clock_generator_0_0":
             shared.append("vss")
         slices.append((Slice(f"sar_core_{entry['name']}", entry["tiles"], shared,
                              left=entry.get("left"), right=entry.get("right")), None))
@@ -875,84 +841,37 @@ def main():
     tracks = max(s.tracks for s in distinct)
 
     top = library.new_cell("sar_core")
-    names = [entry["name"] for entry in plan]
-    lower = [slices[i] for i, name in enumerate(names) if name not in UPPER_ROW]
-    upper = [slices[names.index(name)] for name in UPPER_ROW]
+    pins, x = [], 0.0
+    for piece, mapping in slices:
+        top.add(gdstk.Reference(cells[id(piece)], (snap(x), 0)))
+        for net, px in piece.port_x.items():
+            pins.append(((mapping or {}).get(net, net), x + px, piece.top))
+        x += piece.width
+    row_width = x
+
+    # capacitor block above the channel, shifted until its stubs clear the slices' ones
     block = CapBlock(library, caps, inputs)
-
-    # lower row from the left edge, ports up; upper row from the left edge, turned, ports down
-    lower_pins, x = [], 0.0
-    for piece, mapping in lower:
-        for net, px in piece.port_x.items():
-            lower_pins.append(((mapping or {}).get(net, net), x + px, piece.top))
-        x += piece.width
-    lower_width = x
-    upper_ports, x = [], 0.0
-    for piece, _ in upper:
-        for net, px in piece.port_x.items():
-            upper_ports.append((net, x + piece.width - px, piece.top))
-        x += piece.width
-    upper_width = x
-    block_x = snap(upper_width + 2.0)
-
-    # channel tracks; on a cyclic constraint the upper row moves right a little
-    for shift in range(0, 200):
-        offset = snap(0.05 * shift)
-        upper_pins = [(net, px + offset, depth) for net, px, depth in upper_ports]
-        high = [(net, px) for net, px, _ in upper_pins] + [(net, block_x + offset + bx) for net, bx, _, _ in block.pins]
-        spans = {}
-        for net, px, _ in lower_pins:
-            spans.setdefault(net, []).append(px)
-        for net, px in high:
-            spans.setdefault(net, []).append(px)
-        below = {}
-        for net, px, _ in lower_pins:
-            for other, qx in high:
-                if other != net and abs(px - qx) < PIN_PITCH - 1e-6:
-                    below.setdefault(other, set()).add(net)
-        # nets of the lower row alone lie lowest, those of the upper row and the capacitors highest,
-        # and nets that join both in between, so that only the last ones need an order
-        lows = {net for net, _, _ in lower_pins}
-        highs = {net for net, _ in high}
-        bands = [sorted(lows - highs), sorted(lows & highs), sorted(highs - lows)]
-        packed = [assign_channel([(n, min(spans[n]) - 0.4, max(spans[n]) + 0.4) for n in band],
-                                 {n: below.get(n, set()) & set(band) for n in band})
-                  for band in bands]
-        if None not in packed:
-            counts = [max(band.values(), default=-1) + 1 for band in packed]
-            track_of = {n: k for n, k in packed[0].items()}
-            track_of.update({n: counts[0] + k for n, k in packed[1].items()})
-            track_of.update({n: counts[0] + counts[1] + counts[2] - 1 - k for n, k in packed[2].items()})
-            break
-    else:
-        sys.exit("no channel order without crossing stubs")
-    block_x = snap(block_x + offset)
-
-    channel = max(piece.top for piece, _ in lower) + 0.6
-    upper_base = channel + (max(track_of.values()) + 1) * CHANNEL_PITCH + 0.6
-    upper_top = upper_base + max(piece.top for piece, _ in upper)
+    offset = 0.0
+    while any(abs(offset + bx - px) < PIN_PITCH - 1e-6 for _, bx, _, _ in block.pins for _, px, _ in pins):
+        offset = snap(offset + 0.05)
+    spans = {}
+    for net, px, _ in pins:
+        spans.setdefault(net, []).append(px)
+    for net, bx, _, _ in block.pins:
+        spans.setdefault(net, []).append(offset + bx)
+    track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items()])
+    channel = height + 0.6
+    block_y = channel + (max(track_of.values()) + 1) * CHANNEL_PITCH + 0.6
+    top.add(gdstk.Reference(block.cell, (offset, snap(block_y))))
 
     def track_y(net):
         return channel + 0.3 + track_of[net] * CHANNEL_PITCH
 
-    x = 0.0
-    for piece, _ in lower:
-        top.add(gdstk.Reference(cells[id(piece)], (snap(x), 0)))
-        x += piece.width
-    x = offset
-    for piece, _ in upper:
-        top.add(gdstk.Reference(cells[id(piece)], (snap(x + piece.width), snap(upper_top)), rotation=math.pi))
-        x += piece.width
-    top.add(gdstk.Reference(block.cell, (block_x, snap(upper_base))))
-
-    for net, px, slice_top in lower_pins:
+    for net, px, slice_top in pins:
         via(top, "via2", px, track_y(net))
         stub(top, px, slice_top, track_y(net))
-    for net, px, depth in upper_pins:
-        via(top, "via2", px, track_y(net))
-        stub(top, px, track_y(net), upper_top - depth)
     for net, bx, by, layer in block.pins:
-        px, py = block_x + bx, upper_base + by
+        px, py = offset + bx, block_y + by
         via(top, "via2", px, track_y(net))
         stub(top, px, track_y(net), py)
     for net, xs in spans.items():
@@ -964,17 +883,14 @@ def main():
         if net in core_ports:
             label(top, "met3", net, (left + right) / 2, y)
     label(top, "met1", "vss", 0.3, RAIL / 2)
-    label(top, "met1", "vdd", TOP_INSET + 0.2, lower[0][0].top - RAIL / 2)
-    row_width = max(lower_width, offset + upper_width)
-    block_y = upper_base
-    height = upper_top
+    label(top, "met1", "vdd", TOP_INSET + 0.2, slices[0][0].top - RAIL / 2)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
-    width = max(row_width, block_x + block.width)
+    width = max(row_width, offset + block.width)
     for piece in distinct:
         print(f"  {piece.name}: {piece.width:.2f} um wide, {piece.tracks} tracks, {len(piece.tiles)} tiles")
-    print(f"sar_core: {width:.2f} um by {max(height, block_y + block.height):.2f} um, "
+    print(f"sar_core: {width:.2f} um by {block_y + block.height:.2f} um, "
           f"{len(mos)} transistors, {len(caps)} capacitors, {tracks} slice tracks, {len(set(track_of.values()))} top tracks")
 
 
