@@ -232,6 +232,7 @@ unless done follows exactly ten strobes.
 | First strobe after the sampling edge | 3.06 ns | 4.25 ns | 2.56 ns | |
 | Unit delay d (u1 to u2) | 0.600 ns | 0.834 ns | 0.462 ns | |
 | Narrowest pulse leaving u10, over d | 3.01 | 3.20 | 2.80 | |
+| Core's energy from vdd over the conversion | 32.9 pJ | 29.4 pJ | 40.7 pJ | |
 | CPU time of one run | 123 s | 117 s | 74 s | |
 
 The whole converter on the extracted core, from convert_main:
@@ -256,7 +257,17 @@ the schematic's 67.6, 92.6 and 52.8 ns, mostly in the comparator's decision and 
 the last unit through the busy OR to clkc. The drawn wiring also costs power. `signoff sim
 signoff/sar_adc.toml model_agree --corner tt` on the same commit gives 93.6 uW (81.9 uW from vdd
 and 11.7 uW from vref) against the specification's 65 uW and the schematic's 55.8 uW, so the power
-row now misses.
+row now misses and stands in signoff/pending.
+
+The core's energy row comes from `signoff run signoff/sar_core.toml -j 2` on commit 261f92c, in
+which core_convert reads the core's own supply current from 1 ns before the sampling edge to the
+end of its one conversion (vref adds 0.07 pJ). At tt the 32.9 pJ would be 66 uW at 2 MS/s. About
+19 pJ of it is wiring that the loop's nets charge about ten times a conversion: the taps, the
+latch and its clear, clkr, busy, clkc, outp and the comparator's own nodes. A floorplan in two rows
+with a shared channel between them (commit f8ce79b, reverted) was DRC clean and matched in LVS at
+24,521 um2, but it saved only 0.2 pJ of that wiring, because every net between the rows climbs
+through a channel of 43 tracks. doc/notes/sar_core-layout-parasitics.md has the breakdown and
+what a layout that cuts it needs.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 

@@ -79,4 +79,30 @@ The last bit is still 25 to 30% later than in the schematic. About 5 ns of it at
 
 ## Power
 
-The drawn wiring also costs power, and this is not solved. `signoff sim signoff/sar_adc.toml model_agree --corner tt` on commit acd6d92 gives power_uw = 93.6 (81.9 uW from vdd, 11.7 uW from vref) against the specification's 65 uW, where the schematic gave 55.8 uW, so the power row misses on the extracted core. The convert_main run at tt above draws 82.6 uW from vdd and 15.6 uW from vref (98.1 uW in all) averaged over its last three periods (dsar.power.supply_power on convert_main.raw), against 43.0 and 12.8 uW in the schematic's model_agree and the specification's 65 uW. The deck of one conversion above drew 81.6 uW from vdd before the resizing and 78.5 uW after it, over its first period, and 40.2 uW on the schematic with no wire loads. Each net's extracted capacitance times vdd times half the voltage that the net travels in that conversion, summed over the core's nets, comes to about 18 pJ (36 uW at 2 MS/s) after the resizing and 22 pJ before. The largest shares are busy, the taps, clear_b, clkc, pulse, outp and outn and the comparator's integrating nodes, each switching about ten times a conversion.
+The drawn wiring also costs power, and this is not solved. `signoff sim signoff/sar_adc.toml model_agree --corner tt` on commit acd6d92 gives power_uw = 93.6 (81.9 uW from vdd, 11.7 uW from vref) against the specification's 65 uW, where the schematic gave 55.8 uW, so the power row misses on the extracted core. The convert_main run at tt above draws 82.6 uW from vdd and 15.6 uW from vref (98.1 uW in all) averaged over its last three periods (dsar.power.supply_power on convert_main.raw), against 43.0 and 12.8 uW in the schematic's model_agree.
+
+### Where the core's energy goes
+
+core_convert now reads the core's own supply currents through 0 V sources on its vdd and vref pins and prints the energy of its one conversion, from 1 ns before the sampling edge to the end of the run. At tt, on the layout of commit acd6d92 (`signoff sim signoff/sar_core.toml core_convert --corner tt`, commit 261f92c), the core takes 32.9 pJ from vdd and 0.07 pJ from vref, which would be 66 uW at 2 MS/s. Almost all of it is drawn between the sampling edge and done. Since this bench holds every bottom plate at vref, each of its ten decisions is made on a 0.25 LSB input, so it is a little above a conversion of the whole converter.
+
+To see which nets cost most, we ran the same deck once more in /tmp with every node saved, summed each net's rises between the sampling edge and done, and multiplied them by the net's extracted wiring capacitance and vdd. A coupling capacitance is counted on both of its nets, so the sum (19.0 pJ) is an upper estimate of the wiring's share, and the rest of the 32.9 pJ is gate and junction charge and crossing current.
+
+| Nets | Wiring energy a conversion |
+|---|---|
+| Taps of u1 to u10 and of pulse, 12 to 26 fF each | 4.5 pJ |
+| Latch, clear_b, valid, clkr, set detect and cmp | 3.4 pJ |
+| Comparator's own nodes (intp, intn, latp, latn, strobe, tail, trim) | 3.0 pJ |
+| Unit nodes (mid, its dummy tap, out) of u1 to u10 and the one-shot | 2.9 pJ |
+| busy and the OR's inner nets | 1.7 pJ |
+| clkc and its gate | 1.0 pJ |
+| outp and outn | 0.8 pJ |
+
+The single nets that cost most are clear_b and busy (0.81 pJ each), the tap of u1 (0.79 pJ), clkc (0.71 pJ), outp (0.64 pJ), pulse (0.54 pJ) and clkr (0.52 pJ). A tap next to the OR still carries 12 to 13 fF, because it climbs out of its slice, crosses the top channel and climbs down into the OR's slice. A far tap (u8 to u10, 23 to 26 fF) costs little, since those units pass the pulse only once to three times a conversion.
+
+### Two rows tried
+
+We tried a folded floorplan in layout/sar_core.py. The lower row held t_setup with the clkr driver, the one-shot, the pulse and OR slice and the chain. The upper row stood above the channel, each slice turned by 180 degrees so that its ports faced the channel and its signal ran from right to left: the latch slice above the one-shot, then the comparator from its outputs to its clock input, then the clkc and done gates above the OR, then the trim logic and the capacitor block. The channel kept left-edge packing, with nets of one row in their own band and a vertical order among the nets that join both rows, so that no two stubs overlap. It was DRC clean in both decks and matched in LVS, at 24,521 um2 against 28,465 um2.
+
+Its wiring energy, estimated as above with the activity of the run on commit acd6d92, came to 18.8 pJ against 19.0 pJ. outp (21 to 13 fF), busy (23 to 19 fF), clkr (15 to 11 fF) and clear_b (21 to 17 fF) fell, but valid rose from 13 to 29 fF, clkc from 20 to 24 fF and the taps of u9 and u10 by 3 fF, because the channel between the rows needed 43 tracks and every net that joins the rows climbs through it. The extracted wiring rose from 1,398 to 1,541 fF in all, and inp and inn grew from 47 and 43 fF to 64 and 65 fF on their way to the capacitor block at the far end. We did not keep it, and the sizes raised for the drawn wiring stay as they are. The change is commit f8ce79b, reverted in the next commit.
+
+What the trial shows is that the loop's nets must not pass through a shared channel at all. A layout that cuts the wiring energy needs the OR, clkc and the latch inside the rows, next to the units and the comparator, with the taps, busy and clear_b on tracks of the slices themselves. Only then can the tap PMOS (0.84 um), the busy OR (0.84 um NANDs, 2.52 um NOR3 and busy driver), the clkc NOR, the clkr and pulse drivers and the comparator's output drivers go back toward the schematic's sizes.
