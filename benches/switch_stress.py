@@ -175,13 +175,32 @@ def body(env):
     return "\n".join(lines)
 
 
+def tracking_errors(waves, vdd):
+    """Held minus source difference of the two sides at every sampling edge after the first, in volts.
+
+    The held level is read 20 ns after clks falls, the source at the edge. The first edge follows
+    power-up with clks already high, before the boost capacitors have charged, and is left out.
+    """
+    time = waves["time"]
+    falls = crossings(time, rawfile.signal(waves, "clks"), vdd / 2, -1)
+    if falls.size != len(LEVELS):
+        raise MeasureError(f"{falls.size} sampling edges, {len(LEVELS)} expected")
+    held = (sample(time, rawfile.signal(waves, "topp"), falls + 20e-9)
+            - sample(time, rawfile.signal(waves, "topn"), falls + 20e-9))
+    source = (sample(time, rawfile.signal(waves, "vinpext"), falls)
+              - sample(time, rawfile.signal(waves, "vinnext"), falls))
+    errors = (held - source)[1:]
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a held or source level is not a number")
+    return errors
+
+
 def main():
     env = spice.environment()
     ports, devices = switch_devices(env["netlist"])
     saves = saved_nodes(ports, devices) + ["v(vinpext)", "v(vinnext)"]
     stop_ns = len(LEVELS) * PERIOD * 1e9
     waves = spice.run(env, "switch_stress", body(env), saves, stop_ns, step_ns=1)
-    time = waves["time"]
 
     per_device = device_voltages(waves, ports, devices)
     for name, value, pair, _ in per_device:
@@ -197,15 +216,10 @@ def main():
     print(f"largest: {device} {pair} at {at * 1e9:.2f} ns")
     print(f"max_device_v = {value:.4f}")
 
-    # tracking still works: held difference against the source at every sampling edge
-    falls = crossings(time, rawfile.signal(waves, "clks"), env["vdd"] / 2, -1)
-    if falls.size != len(LEVELS):
-        raise MeasureError(f"{falls.size} sampling edges, {len(LEVELS)} expected")
-    held = (sample(time, rawfile.signal(waves, "topp"), falls + 20e-9)
-            - sample(time, rawfile.signal(waves, "topn"), falls + 20e-9))
-    source = (sample(time, rawfile.signal(waves, "vinpext"), falls)
-              - sample(time, rawfile.signal(waves, "vinnext"), falls))
-    print("held - source (mV): " + " ".join(f"{(h - s) * 1e3:.2f}" for h, s in zip(held[1:], source[1:])))
+    # tracking
+    errors = tracking_errors(waves, env["vdd"])
+    print("held - source (mV): " + " ".join(f"{error * 1e3:.2f}" for error in errors))
+    print(f"track_error_mv = {np.max(np.abs(errors)) * 1e3:.3f}")
     print(f"ngspice cpu {waves['_cpu_s']:.1f} s")
 
 

@@ -1,8 +1,8 @@
-Bootstrapped switch testbench: sampled sine, on-resistance, hold droop, energy, device voltages
-* run at the crossing ff, 1.89 V, -20 C, which the next three lines set
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ff
-.param vsupply=1.89
-.temp -20
+Bootstrapped switch testbench: sampled sine, on-resistance, hold droop, energy, device voltages, tracking
+* Run from the repository root with ngspice -b sim/tb_bootstrap_switch.sp. For another corner, change
+* ff_cold in the .lib line below to tt, ss_cold, ff_hot or ss_hot; that section of sim/corners.lib
+* sets the models, vsupply and the temperature.
+.lib "sim/corners.lib" ff_cold
 .csparam vhigh={vsupply}
 
 * supplies, one for the switch under test, one for the over-range switch and one for the side benches
@@ -66,6 +66,46 @@ cl0 l0_out 0 7.9p
 cl1 l1_out 0 7.9p
 cl2 l2_out 0 7.9p
 
+* tracking with slow clks edges and extra loads
+* Each switch takes the over-range levels through its own 500 ohm. The clocks have both edges of
+* the given length (0 to 100%) behind 50 ohm, falling from 350 ns + k*500 ns. The extra loads are
+* at least half of each node's capacitance: pgate has about 15 fF (9.2 fF kick capacitor, 3.2 fF
+* of devices at tt, 2.5 fF of wire) and the gate about 75 fF (53 fF kick capacitor, 17 fF of
+* devices, 5 fF of wire).
+vclk0p5 clk0p5_src 0 pulse(0 {vsupply} 100n 0.5n 0.5n 249.5n 500n)
+vclk1 clk1_src 0 pulse(0 {vsupply} 100n 1n 1n 249n 500n)
+vclk2 clk2_src 0 pulse(0 {vsupply} 100n 2n 2n 248n 500n)
+vclk3 clk3_src 0 pulse(0 {vsupply} 100n 3n 3n 247n 500n)
+rclk0p5 clk0p5_src clk0p5 50
+rclk1 clk1_src clk1 50
+rclk2 clk2_src clk2 50
+rclk3 clk3_src clk3 50
+redge0p5 over_src edge0p5_in 500
+redge1 over_src edge1_in 500
+redge2 over_src edge2_in 500
+redge3 over_src edge3_in 500
+rpgload over_src pgload_in 500
+rgateload over_src gateload_in 500
+rbothload over_src bothload_in 500
+xedge0p5 edge0p5_in edge0p5_out clk0p5 vdd_side 0 bootstrap_switch
+xedge1 edge1_in edge1_out clk1 vdd_side 0 bootstrap_switch
+xedge2 edge2_in edge2_out clk2 vdd_side 0 bootstrap_switch
+xedge3 edge3_in edge3_out clk3 vdd_side 0 bootstrap_switch
+xpgload pgload_in pgload_out clks_side vdd_side 0 bootstrap_switch
+xgateload gateload_in gateload_out clks_side vdd_side 0 bootstrap_switch
+xbothload bothload_in bothload_out clk2 vdd_side 0 bootstrap_switch
+cedge0p5 edge0p5_out 0 7.9p
+cedge1 edge1_out 0 7.9p
+cedge2 edge2_out 0 7.9p
+cedge3 edge3_out 0 7.9p
+cpgload pgload_out 0 7.9p
+cgateload gateload_out 0 7.9p
+cbothload bothload_out 0 7.9p
+cpgload_extra xpgload.pgate 0 8f
+cgateload_extra xgateload.gate 0 40f
+cbothload_pgate xbothload.pgate 0 8f
+cbothload_gate xbothload.gate 0 40f
+
 .include blocks/bootstrap_switch.spice
 
 * At ngspice's own reltol the trapezoidal steps ring on hold_low by 70 mV, which reads as device voltage.
@@ -76,6 +116,8 @@ set num_threads=1
 save v(vout) v(vin) v(clks) xdut.gate i(vsup) v(r0_out) v(r1_out) v(r2_out) v(l0_out) v(l1_out) v(l2_out)
 save v(over_in) v(over_out) v(vdd_over) v(gnd_dut) xover.clks_bar xover.clks_late xover.hold xover.hold_low
 save xover.top xover.bottom xover.gate xover.pgate xover.discharge_mid
+save xover.clks_buf xover.set_bias xover.bias_mid xover.set_mid xover.set_low v(over_src)
+save v(edge0p5_out) v(edge1_out) v(edge2_out) v(edge3_out) v(pgload_out) v(gateload_out) v(bothload_out)
 let high = vhigh
 set high = "$&high"
 let half = vhigh/2
@@ -102,15 +144,21 @@ let stress_bottom_top = vecmax(abs(v(xover.bottom) - v(xover.top)))
 let stress_bottom_vin = vecmax(abs(v(xover.bottom) - v(over_in)))
 let stress_bottom_vout = vecmax(abs(v(xover.bottom) - v(over_out)))
 let stress_bottom_vss = vecmax(abs(v(xover.bottom) - v(gnd_dut)))
+let stress_bias_mid_set_bias = vecmax(abs(v(xover.bias_mid) - v(xover.set_bias)))
+let stress_bias_mid_vss = vecmax(abs(v(xover.bias_mid) - v(gnd_dut)))
 let stress_clks_clks_bar = vecmax(abs(v(clks) - v(xover.clks_bar)))
 let stress_clks_gate = vecmax(abs(v(clks) - v(xover.gate)))
 let stress_clks_vdd = vecmax(abs(v(clks) - v(vdd_over)))
 let stress_clks_vss = vecmax(abs(v(clks) - v(gnd_dut)))
+let stress_clks_bar_clks_buf = vecmax(abs(v(xover.clks_bar) - v(xover.clks_buf)))
 let stress_clks_bar_clks_late = vecmax(abs(v(xover.clks_bar) - v(xover.clks_late)))
 let stress_clks_bar_discharge_mid = vecmax(abs(v(xover.clks_bar) - v(xover.discharge_mid)))
 let stress_clks_bar_pgate = vecmax(abs(v(xover.clks_bar) - v(xover.pgate)))
 let stress_clks_bar_vdd = vecmax(abs(v(xover.clks_bar) - v(vdd_over)))
 let stress_clks_bar_vss = vecmax(abs(v(xover.clks_bar) - v(gnd_dut)))
+let stress_clks_buf_set_low = vecmax(abs(v(xover.clks_buf) - v(xover.set_low)))
+let stress_clks_buf_vdd = vecmax(abs(v(xover.clks_buf) - v(vdd_over)))
+let stress_clks_buf_vss = vecmax(abs(v(xover.clks_buf) - v(gnd_dut)))
 let stress_clks_late_hold = vecmax(abs(v(xover.clks_late) - v(xover.hold)))
 let stress_clks_late_vdd = vecmax(abs(v(xover.clks_late) - v(vdd_over)))
 let stress_clks_late_vss = vecmax(abs(v(xover.clks_late) - v(gnd_dut)))
@@ -123,20 +171,33 @@ let stress_gate_vdd = vecmax(abs(v(xover.gate) - v(vdd_over)))
 let stress_gate_vin = vecmax(abs(v(xover.gate) - v(over_in)))
 let stress_gate_vout = vecmax(abs(v(xover.gate) - v(over_out)))
 let stress_hold_hold_low = vecmax(abs(v(xover.hold) - v(xover.hold_low)))
+let stress_hold_set_low = vecmax(abs(v(xover.hold) - v(xover.set_low)))
+let stress_hold_set_mid = vecmax(abs(v(xover.hold) - v(xover.set_mid)))
 let stress_hold_vdd = vecmax(abs(v(xover.hold) - v(vdd_over)))
 let stress_hold_vss = vecmax(abs(v(xover.hold) - v(gnd_dut)))
 let stress_hold_low_vdd = vecmax(abs(v(xover.hold_low) - v(vdd_over)))
 let stress_hold_low_vss = vecmax(abs(v(xover.hold_low) - v(gnd_dut)))
+let stress_pgate_set_bias = vecmax(abs(v(xover.pgate) - v(xover.set_bias)))
+let stress_pgate_set_mid = vecmax(abs(v(xover.pgate) - v(xover.set_mid)))
 let stress_pgate_top = vecmax(abs(v(xover.pgate) - v(xover.top)))
+let stress_set_bias_set_mid = vecmax(abs(v(xover.set_bias) - v(xover.set_mid)))
+let stress_set_bias_vdd = vecmax(abs(v(xover.set_bias) - v(vdd_over)))
+let stress_set_bias_vss = vecmax(abs(v(xover.set_bias) - v(gnd_dut)))
+let stress_set_low_set_mid = vecmax(abs(v(xover.set_low) - v(xover.set_mid)))
+let stress_set_low_vss = vecmax(abs(v(xover.set_low) - v(gnd_dut)))
+let stress_set_mid_vss = vecmax(abs(v(xover.set_mid) - v(gnd_dut)))
 let stress_top_vdd = vecmax(abs(v(xover.top) - v(vdd_over)))
 let stress_vdd_vss = vecmax(abs(v(vdd_over) - v(gnd_dut)))
 let stress_vin_vout = vecmax(abs(v(over_in) - v(over_out)))
 let max_device_voltage = 0
 foreach pair bottom_gate bottom_hold_low bottom_pgate bottom_top bottom_vin bottom_vout bottom_vss
-+ clks_clks_bar clks_gate clks_vdd clks_vss clks_bar_clks_late clks_bar_discharge_mid clks_bar_pgate
-+ clks_bar_vdd clks_bar_vss clks_late_hold clks_late_vdd clks_late_vss discharge_mid_gate
++ bias_mid_set_bias bias_mid_vss clks_clks_bar clks_gate clks_vdd clks_vss clks_bar_clks_buf
++ clks_bar_clks_late clks_bar_discharge_mid clks_bar_pgate clks_bar_vdd clks_bar_vss clks_buf_set_low
++ clks_buf_vdd clks_buf_vss clks_late_hold clks_late_vdd clks_late_vss discharge_mid_gate
 + discharge_mid_vdd discharge_mid_vss gate_pgate gate_top gate_vdd gate_vin gate_vout hold_hold_low
-+ hold_vdd hold_vss hold_low_vdd hold_low_vss pgate_top top_vdd vdd_vss vin_vout
++ hold_set_low hold_set_mid hold_vdd hold_vss hold_low_vdd hold_low_vss pgate_set_bias pgate_set_mid
++ pgate_top set_bias_set_mid set_bias_vdd set_bias_vss set_low_set_mid set_low_vss set_mid_vss
++ top_vdd vdd_vss vin_vout
   let value = stress_{$pair}
   echo "stress_{$pair}_v = $&value"
   let max_device_voltage = max(max_device_voltage, value)
@@ -144,6 +205,28 @@ end
 echo "max_device_voltage_v = $&max_device_voltage"
 let bottom_min = vecmin(v(xover.bottom))
 echo "bottom_min_v = $&bottom_min"
+
+* tracking: held level 20 ns after each sampling edge against the level at the edge
+let worst_track = 0
+foreach case over edge0p5 edge1 edge2 edge3 pgload gateload bothload
+  let worst_case = 0
+  let k = 0
+  while k <= 9
+    let t_edge = 350.1e-9 + k*500e-9
+    let t_read = t_edge + 20e-9
+    let level = -10
+    let held = -10
+    meas tran level find v(over_src) at=$&t_edge
+    meas tran held find v({$case}_out) at=$&t_read
+    let worst_case = max(worst_case, abs(held - level))
+    let k = k + 1
+  end
+  let worst_case_mv = worst_case*1e3
+  echo "track_error_mv_{$case} = $&worst_case_mv"
+  let worst_track = max(worst_track, worst_case)
+end
+let worst_track_mv = worst_track*1e3
+echo "track_error_mv_max = $&worst_track_mv"
 
 * sampled sequence against the ideal sample
 set samples = 64

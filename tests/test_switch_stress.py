@@ -71,3 +71,47 @@ def test_unreadable_netlist_fails(tmp_path):
         netlist(tmp_path, NETLIST.replace("cwire gate vss 2f", "rwire gate vss 2k"))
     with pytest.raises(switch_stress.StressError):
         netlist(tmp_path, "* nothing here\n")
+
+
+def tracking_waves(errors, edges=len(switch_stress.LEVELS)):
+    """clks falling at 250 ns in each period, the sources constant within a period, and the
+    held difference off from the source by errors[k] in period k."""
+    period = switch_stress.PERIOD
+    time = np.arange(0, edges * period, 1e-9)
+    index = (time // period).astype(int)
+    clks = np.where(time % period < 250e-9, 1.8, 0.0)
+    source = np.array([0.1 * k - 0.5 for k in range(edges)])[index]
+    data = {"time": time, "v(clks)": clks, "v(vinpext)": 0.6 + source / 2, "v(vinnext)": 0.6 - source / 2}
+    held = source + np.asarray(errors)[index]
+    data["v(topp)"] = 0.6 + held / 2
+    data["v(topn)"] = 0.6 - held / 2
+    return data
+
+
+@pytest.mark.parametrize("worst, other, sign", [(3, 8, 1), (8, 3, -1)])
+def test_tracking_worst_after_the_first_edge(worst, other, sign):
+    errors = np.full(len(switch_stress.LEVELS), 0.4e-3)
+    errors[0] = 1.0
+    errors[worst] = sign * 2.0e-3
+    errors[other] = -sign * 1.5e-3
+    measured = switch_stress.tracking_errors(tracking_waves(errors), 1.8)
+    assert measured.size == len(switch_stress.LEVELS) - 1
+    assert measured == pytest.approx(errors[1:], abs=1e-9)
+    assert np.max(np.abs(measured)) == pytest.approx(2.0e-3)
+
+
+def test_tracking_reads_a_stale_sample():
+    errors = np.zeros(len(switch_stress.LEVELS))
+    errors[5] = -0.6
+    measured = switch_stress.tracking_errors(tracking_waves(errors), 1.8)
+    assert np.max(np.abs(measured)) == pytest.approx(0.6)
+
+
+def test_tracking_needs_every_edge():
+    with pytest.raises(switch_stress.MeasureError):
+        switch_stress.tracking_errors(tracking_waves(np.zeros(len(switch_stress.LEVELS) - 1),
+                                                     edges=len(switch_stress.LEVELS) - 1), 1.8)
+    data = tracking_waves(np.zeros(len(switch_stress.LEVELS)))
+    del data["v(topn)"]
+    with pytest.raises(switch_stress.rawfile.RawError):
+        switch_stress.tracking_errors(data, 1.8)
