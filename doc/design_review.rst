@@ -216,8 +216,14 @@ comparator with one decision flipped at a time, the power bench at tt).
        ff_hot (1 ns at tt, 2 ns at ss_cold), or 2 fF more on pgate, left the switch open through
        tracking, and every held sample was off by about 1.2 V with no check failing.
      - high
-     - SWITCHFIX
-     - SWITCHTEST
+     - A set path (a cascode on about 1.1 V over two NMOS driven by hold and a buffered copy of
+       clks_bar) pulls pgate to the grounded bottom plate early in tracking, so the latch is set
+       statically whatever the edge. The kicks only speed it up. The boost capacitor grew to
+       346 fF for the added load.
+     - The project row switch_tracking (switch_stress at every corner, held minus source at every
+       sampling edge within 2.34 mV). The switch testbench with 0.5 to 3 ns clks edges and 8 fF
+       on pgate or 40 fF on the gate, run at ff_hot and ss_cold (every copy tracked, worst held
+       minus source 4.8 mV single-ended, pedestal included).
    * - S2
      - The trim search could step to a neighbour code after measuring it and report the offset of
        the code it left (ss_cold, trim step 1.65 mV, offset -22.4 mV: code 29 printed with code
