@@ -51,7 +51,7 @@ CROSSING_BENCHES = switch_stress dac_settle convert_main comp_trim
 
 # each block's shortest bench at each crossing, comp_trim at the nominal sample, then the
 # pulse leaving u10 over 20 mismatch samples at tt
-crossings: logic
+crossings: logic layout
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \

@@ -156,11 +156,11 @@ sides. The range is not symmetric about code 16, because code 31 is only 15 code
 
 ### Simulation time
 
-The benches run at ngspice's own tolerances, with a step guard that holds the time step near
-30 ps while the converter converts (doc/notes/benches-step-guard.md). The first landing ran at
-reltol 3e-4 and trtol 1. On the same four conversions at tt, ss_cold and ff_hot the guard gives
-the same codes as that setting and as a reference at reltol 1e-5, in about half the Newton
-iterations. A run starts with clks low, so the bootstrap capacitors start charged and no
+The benches run at reltol 3e-4 with ngspice's own truncation tolerance, and a step guard holds
+the time step near 30 ps at each sampling edge and while the comparator is strobed
+(doc/notes/benches-step-guard.md). The first landing ran at reltol 3e-4 and trtol 1 throughout.
+On the same four conversions at tt, ss_cold and ff_hot the guard gives the same codes as that
+setting and as a reference at reltol 1e-5, in about half the Newton iterations. A run starts with clks low, so the bootstrap capacitors start charged and no
 conversion is spent on warming up (doc/notes/bootstrap-first-conversion.md). The trim search
 runs in one ngspice process, one short transient for each decision.
 
