@@ -24,6 +24,7 @@ SD = 0.29             # source or drain region, one contact with 0.06 either sid
 STUB = 0.28           # met2 stub, encloses via2 by 0.04
 PIN_PITCH = 0.44      # least distance between two stubs
 SHARE = 0.14          # pins of one net this close share a stub, which overlaps by half its width
+ZONE = 1.5            # no other port climbs this close to a straight stub
 TRACK = 0.33          # met3 track, encloses via2 by 0.065
 TRACK_PITCH = 0.66
 CHANNEL_PITCH = 1.0   # top channel, twice the slices' spacing, since long tracks couple mostly sideways
@@ -130,12 +131,15 @@ class Tile:
     """A row of fingers on one diffusion: regions[i] left of gates[i], regions[i + 1] right of it.
 
     Drawn with its pins on top; the PMOS tier mirrors it. The first gate net has its pad at the
-    top left, a second one a pad at the bottom right and a met1 riser to the pins' side.
+    top left, a second one a pad at the bottom right and a met1 riser to the pins' side. A
+    balanced tile gives both gate nets a riser and its pin on the rail side, and `flip` mirrors
+    a tile left to right.
     """
 
-    def __init__(self, kind, regions, gates, w, l, name="", internal=(), first=None):
+    def __init__(self, kind, regions, gates, w, l, name="", internal=(), first=None, flip=False, balanced=False):
         self.kind, self.regions, self.gates, self.name = kind, regions, gates, name
         self.internal = set(internal)
+        self.flip, self.balanced = flip, balanced
         self.w, self.l = snap(w), snap(l)
         self.rail = "vss" if kind == "n" else "vdd"
         self.pitch = self.l + SD
@@ -146,8 +150,10 @@ class Tile:
         self.gate_a = names[0]
         self.gate_b = names[1] if len(names) > 1 else None
         self.bars = list(dict.fromkeys(n for n in regions if n != self.rail and n not in self.internal))
-        self.left = -0.55
         self.right = self.length + (0.80 if self.gate_b else 0.30)
+        self.left = self.length - self.right if balanced else -0.55
+        if flip:
+            self.left, self.right = self.length - self.right, self.length - self.left
         self.height = self.w + 0.80 + len(self.bars) * BAR_PITCH
         self.pins = self._pins()
 
@@ -158,22 +164,35 @@ class Tile:
         return self.w + 0.80 + index * BAR_PITCH + 0.16
 
     def _pins(self):
-        pins = [(self.gate_a, -0.325, self.w + 0.485)]
-        if self.gate_b:
-            pins.append((self.gate_b, self.length + 0.335, self.w + 0.485))
+        # a balanced pair has both gate pins on the rail side, at mirrored places
+        if self.balanced:
+            pins = [(self.gate_a, -0.325, -0.485), (self.gate_b, self.length + 0.325, -0.485)]
+        else:
+            pins = [(self.gate_a, -0.325, self.w + 0.485)]
+            if self.gate_b:
+                pins.append((self.gate_b, self.length + 0.335, self.w + 0.485))
+        strips = list(range(len(self.regions)))
+        if self.balanced:
+            strips.sort(key=lambda i: abs(self.strip_x(i) - self.length / 2))
         for index, net in enumerate(self.bars):
-            for strip, other in enumerate(self.regions):
+            for strip in strips:
                 x = self.strip_x(strip)
-                if other == net and all(abs(x - p[1]) >= PIN_PITCH - 1e-6 for p in pins):
+                if self.regions[strip] == net and all(abs(x - p[1]) >= PIN_PITCH - 1e-6 for p in pins):
                     pins.append((net, x, self.bar_y(index)))
                     break
             else:
                 sys.exit(f"{self.name}: no free pin place for {net}")
+        if self.flip:
+            pins = [(net, self.length - x, y) for net, x, y in pins]
         return pins
 
     def draw(self, pen, x0):
         w, l, length = self.w, self.l, self.length
-        box = lambda layer, a, b, c, d: pen.box(layer, x0 + a, b, x0 + c, d)
+
+        def box(layer, a, b, c, d):
+            if self.flip:
+                a, c = length - c, length - a
+            pen.box(layer, x0 + a, b, x0 + c, d)
 
         box("diff", 0, 0, length, w)
         count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
@@ -186,6 +205,9 @@ class Tile:
                 y = first + k * 0.34
                 box("licon", x - 0.085, y, x + 0.085, y + 0.17)
             bottom, top = first - 0.08, first + (count - 1) * 0.34 + 0.25
+            if self.balanced:
+                # each strip crosses the second gate's bar as it crosses the first's
+                bottom = -0.6
             if net == self.rail:
                 box("li", x - 0.085, -DIFF_FROM_RAIL + RAIL - 0.1, x + 0.085, top)
             else:
@@ -215,13 +237,18 @@ class Tile:
         box("met1", -0.485, w + 0.325, -0.165, w + 0.645)
         if self.gate_b:
             b_left = min(SD + i * self.pitch for i, n in enumerate(self.gates) if n == self.gate_b)
-            box("poly", b_left, -0.52, length + 0.50, -0.35)
-            box("poly", length + 0.17, -0.62, length + 0.50, -0.35)
-            box("licon", length + 0.25, -0.57, length + 0.42, -0.40)
-            box("npc", length + 0.15, -0.67, length + 0.52, -0.30)
-            box("li", length + 0.25, -0.67, length + 0.42, -0.30)
-            box("mcon", length + 0.25, -0.57, length + 0.42, -0.40)
-            box("met1", length + 0.175, -0.655, length + 0.495, w + 0.645)
+            pad = length + 0.335
+            if self.balanced:
+                # the second gate's bar, pad and riser are the first's turned by 180 degrees
+                b_left, pad = length - a_right, length + 0.325
+                box("met1", -0.485, -0.655, -0.165, w + 0.645)
+            box("poly", b_left, -0.52, pad + 0.165, -0.35)
+            box("poly", pad - 0.165, -0.62, pad + 0.165, -0.35)
+            box("licon", pad - 0.085, -0.57, pad + 0.085, -0.40)
+            box("npc", pad - 0.185, -0.67, pad + 0.185, -0.30)
+            box("li", pad - 0.085, -0.67, pad + 0.085, -0.30)
+            box("mcon", pad - 0.085, -0.57, pad + 0.085, -0.40)
+            box("met1", pad - 0.16, -0.655, pad + 0.16, w + 0.645)
 
 
 def fingers(width, most):
@@ -300,9 +327,9 @@ def pair_tile(first, second, order, most):
     return Tile(first["kind"], regions, gates, finger, first["l"], first["name"] + "+" + second["name"])
 
 
-def dummy_tile(kind, w, l):
+def dummy_tile(kind, w, l, flip=False):
     rail = "vss" if kind == "n" else "vdd"
-    return Tile(kind, [rail, rail], [rail], w, l, "dummy")
+    return Tile(kind, [rail, rail], [rail], w, l, "dummy", flip=flip)
 
 
 # slices
@@ -327,11 +354,13 @@ class Slice:
 
     A net named as `left` or `right` runs on the edge track, at one height in every slice of a
     chain, out to that side, where the abutting slice's edge track meets it. The delay units
-    chain that way.
+    chain that way. A net named in `straight` has one PMOS pin on the rail side, and its stub
+    climbs from there to the top edge with no track, past no other net's stub or track.
     """
 
-    def __init__(self, name, tiles, ports, left=None, right=None):
+    def __init__(self, name, tiles, ports, left=None, right=None, straight=()):
         self.name, self.tiles, self.left, self.right = name, tiles, left, right
+        self.straight = [net for net in straight if net in ports]
         self.places, pins = [], []
 
         rail_pins = sorted({net for tile in tiles for net, _, _ in tile.pins if net in ("vdd", "vss")})
@@ -363,7 +392,16 @@ class Slice:
         # the tiles; on a PMOS pin of its own net it needs no column of its own
         end = max(ends.values()) + 0.3
         self.port_x = {}
+        for net in self.straight:
+            own = [p for p in pins if p[0] == net]
+            if len(own) != 1 or own[0][2] != "p":
+                sys.exit(f"{name}: {net} needs exactly one PMOS pin to climb straight")
+            self.port_x[net] = own[0][1]
+        xs = list(self.port_x.values())
+        self.zone = (min(xs) - ZONE, max(xs) + ZONE) if xs else None
         for net in ports:
+            if net in self.straight:
+                continue
             own = [p[1] for p in pins if p[0] == net]
             low, high = (min(own), max(own)) if own else (end, end)
             if net == "vdd":
@@ -375,6 +413,7 @@ class Slice:
             for x in choices:
                 inset = TOP_INSET + 0.3 if net == "vdd" else 0.3
                 if inset <= x <= end - inset and \
+                        not (self.zone and self.zone[0] < x < self.zone[1]) and \
                         all(abs(x - p[1]) >= PIN_PITCH - 1e-6 or (p[0] == net and p[2] == "p" and abs(x - p[1]) < 1e-6)
                             for p in pins) and \
                         all(abs(x - other) >= PIN_PITCH - 1e-6 for other in self.port_x.values()):
@@ -388,9 +427,10 @@ class Slice:
 
         spans = {}
         for pin in pins:
-            spans.setdefault(pin[0], []).append(pin[1])
+            if pin[0] not in self.straight:
+                spans.setdefault(pin[0], []).append(pin[1])
         for net, px in self.port_x.items():
-            if net not in ("vdd", "vss"):
+            if net not in ("vdd", "vss") and net not in self.straight:
                 spans.setdefault(net, []).append(px)
         edges = [n for n in (left, right) if n]
         self.track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in edges])
@@ -407,7 +447,7 @@ class Slice:
         self.tracks = max(self.track_of.values(), default=-1) + 1
         sides = {}
         for pin in pins:
-            if pin[2] in ("n", "p"):
+            if pin[2] in ("n", "p") and pin[0] not in self.straight:
                 sides.setdefault(self.track_of[pin[0]], []).append(1.0 if pin[2] == "p" else 0.0)
         self.p_share = {k: sum(v) / len(v) for k, v in sides.items()}
         self.n_height = max([t.height for t in tiles if t.kind == "n"], default=0) + DIFF_FROM_RAIL
@@ -463,8 +503,15 @@ class Slice:
             return place[self.track_of[net]]
 
         spans = {}
+        lowest = top
         for pin in self.pins:
             net, x = pin[0], pin[1]
+            if net in self.straight:
+                py = top - DIFF_FROM_RAIL - pin[3]
+                via(cell, "via", x, py)
+                stub(cell, x, py, top)
+                lowest = min(lowest, py - 0.185)
+                continue
             y = track_y(net)
             if pin[2] == "rail":
                 rail_y = 0.24 if net == "vss" else top - 0.24
@@ -479,7 +526,11 @@ class Slice:
             if not any(abs(x - other) <= SHARE + 1e-6 for other in spans.get(net, [])):
                 via(cell, "via2", x, y)
             spans.setdefault(net, []).append(x)
+        if any(y + TRACK / 2 > lowest - 0.3 for y in place.values()):
+            sys.exit(f"{self.name}: a track runs under the straight stubs")
         for net, x in self.port_x.items():
+            if net in self.straight:
+                continue
             if net in ("vdd", "vss"):
                 rail_y = 0.24 if net == "vss" else top - 0.24
                 via(cell, "via", x, rail_y)
@@ -541,9 +592,13 @@ def mim_unit(pen, x, y, side):
 
 
 class CapBlock:
-    """The trim capacitor array, mirrored about its centre, with a ring of dummies, and the delay capacitor."""
+    """The trim capacitor array, mirrored about its centre, with a ring of dummies, and the delay capacitor.
 
-    def __init__(self, library, caps, inputs):
+    Drawn about its centre line at x = 0. The input tabs stand `reach` either side of it, over
+    the input pair's gate pins, and the other pins step outwards until `free` accepts their x.
+    """
+
+    def __init__(self, library, caps, inputs, reach, free):
         self.cell = library.new_cell("sar_core_caps")
         self.pins = []
         pen = Pen(self.cell)
@@ -582,8 +637,7 @@ class CapBlock:
                 index += 1
 
         # unit centres: dummy column, left half, right half, dummy column
-        trunk_room = (len(order) + 1) * PIN_PITCH
-        x0 = trunk_room + UNIT_PITCH / 2
+        x0 = -(columns + 0.5) * UNIT_PITCH
         y0 = 3.0 + UNIT_PITCH_Y / 2
 
         def centre(column, row):
@@ -594,7 +648,17 @@ class CapBlock:
             for row in range(total_rows):
                 x, y = centre(column, row)
                 mim_unit(pen, x, y, side)
-        width = x0 + (total_columns - 1) * UNIT_PITCH + UNIT_PITCH / 2 + trunk_room
+        edge = -x0 + UNIT_PITCH / 2
+        trunks = []
+
+        def outwards(x, step, count):
+            places = []
+            for _ in range(count):
+                while not free(x):
+                    x = snap(x + math.copysign(0.05, step))
+                places.append(x)
+                x = snap(x + step)
+            return places
 
         # dummies: each top plate strapped to its own bottom plate, the plates joined around the ring
         ring_low, ring_high = centre(0, 0), centre(total_columns - 1, total_rows - 1)
@@ -610,14 +674,17 @@ class CapBlock:
                     pen.box("met4", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
                     pen.box("via3", x - 0.1, y - half - PLATE_DROP + 0.15, x + 0.1, y - half - PLATE_DROP + 0.35)
                     pen.box("met4", x - 0.3, y - half - PLATE_DROP + 0.05, x + 0.3, y - 0.6)
-        self.pins.append(("vss", ring_low[0] + 1.6, ring_low[1] - half - PLATE_DROP + 0.3, "met3"))
+        self.pins.append(("vss", outwards(ring_low[0] + 1.6, 0.05, 1)[0], ring_low[1] - half - PLATE_DROP + 0.3, "met3"))
 
         # halves: met4 sheet on the tops, met2 lines under each row, met1 trunks at the outer edge
         for half_index, (input_net, columns_of_half) in enumerate(
                 ((inputs[0], range(1, columns + 1)), (inputs[1], range(columns + 1, 2 * columns + 1)))):
             first, last = centre(min(columns_of_half), 1), centre(max(columns_of_half), rows)
             pen.box("met4", first[0] - 0.8, first[1] - 0.8, last[0] + 0.8, last[1] + 0.8)
-            tab_x = first[0] + UNIT_PITCH / 2 if half_index == 0 else last[0] - UNIT_PITCH / 2
+            tab_x = -reach if half_index == 0 else reach
+            if not first[0] - 0.5 <= tab_x <= last[0] + 0.5 or \
+                    any(abs(tab_x - centre(c, 0)[0]) < 1.4 for c in range(total_columns)):
+                sys.exit(f"the {input_net} tab at {reach:.3f} um from the centre meets a unit's plate")
             pad_y = 1.2
             pen.box("met4", tab_x - 0.3, pad_y - 0.3, tab_x + 0.3, first[1])
             pen.box("via3", tab_x - 0.1, pad_y - 0.1, tab_x + 0.1, pad_y + 0.1)
@@ -625,9 +692,9 @@ class CapBlock:
             self.pins.append((input_net, tab_x, pad_y - 0.25, "met3"))
 
             nets = order if half_index == 0 else [partner[n] for n in order]
-            trunk_x = {}
-            for k, net in enumerate(nets):
-                trunk_x[net] = (trunk_room - (k + 1) * PIN_PITCH) if half_index == 0 else (width - trunk_room + (k + 1) * PIN_PITCH)
+            step = -PIN_PITCH if half_index == 0 else PIN_PITCH
+            trunk_x = dict(zip(nets, outwards(snap(math.copysign(edge, step) + step), step, len(nets))))
+            trunks += trunk_x.values()
             for row in range(1, rows + 1):
                 # lines only for the nets of this row, all below the capm so their vias clear it
                 row_y = centre(0, row)[1] - side / 2 - 0.14 - PLATE_DROP + 0.185
@@ -655,9 +722,11 @@ class CapBlock:
                 self.pins.append((net, x, 0.475, "met1"))
 
         # delay capacitor beside the array
-        x = width + 1.0
+        x = max(trunks) + PIN_PITCH + 1.0
         for cap in others:
             w, l = snap(cap["w"]), snap(cap["l"])
+            while not (free(x + w / 2 + 0.14) and free(x + 0.34)):
+                x = snap(x + 0.05)
             cx, cy = x + w / 2 + 0.14, 3.0 + l / 2 + 0.14
             pen.box("met3", cx - w / 2 - 0.14, cy - l / 2 - 0.74, cx + w / 2 + 0.14, cy + l / 2 + 0.14)
             pen.box("capm", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
@@ -668,7 +737,7 @@ class CapBlock:
             self.pins.append((cap["top"], cx, 0.8, "met3"))
             self.pins.append((cap["bottom"], cx - w / 2 + 0.2, cy - l / 2 - 0.44, "met3"))
             x = cx + w / 2 + 1.5
-        self.width = x
+        self.left, self.right = min(trunks) - 0.13, x
         for net, px, py, layer in self.pins:
             if layer == "met3":
                 pen.box("via2", px - 0.1, py - 0.1, px + 0.1, py + 0.1)
@@ -704,7 +773,9 @@ def comparator_tiles(devices, inputs, uses):
             single = []
             if device["g"] in inputs:
                 pair = pair_tile(device, partner, "common_centroid", FINGER_MAX["pair_input"])
-                tiles += [dummy_tile(device["kind"], pair.w, pair.l), pair, dummy_tile(device["kind"], pair.w, pair.l)]
+                pair = Tile(pair.kind, pair.regions, pair.gates, pair.w, pair.l, pair.name, balanced=True)
+                tiles += [dummy_tile(device["kind"], pair.w, pair.l), pair,
+                          dummy_tile(device["kind"], pair.w, pair.l, flip=True)]
             else:
                 tiles.append(pair_tile(device, partner, "interdigitated", FINGER_MAX["pair_latch"]))
             taken.update((device["name"], partner["name"]))
@@ -823,7 +894,7 @@ def main():
         if entry["name"] == "clock_generator_0_0":
             shared.append("vss")
         slices.append((Slice(f"sar_core_{entry['name']}", entry["tiles"], shared,
-                             left=entry.get("left"), right=entry.get("right")), None))
+                             left=entry.get("left"), right=entry.get("right"), straight=inputs), None))
 
     # slices that meet on the edge track share the height of their NMOS tier
     distinct = list(dict.fromkeys(s for s, _ in slices))
@@ -841,25 +912,46 @@ def main():
     tracks = max(s.tracks for s in distinct)
 
     top = library.new_cell("sar_core")
-    pins, x = [], 0.0
+    pins, pair, x = [], {}, 0.0
     for piece, mapping in slices:
         top.add(gdstk.Reference(cells[id(piece)], (snap(x), 0)))
         for net, px in piece.port_x.items():
-            pins.append(((mapping or {}).get(net, net), x + px, piece.top))
+            if net in piece.straight:
+                pair[net] = (x + px, piece.top)
+            else:
+                pins.append(((mapping or {}).get(net, net), x + px, piece.top))
         x += piece.width
     row_width = x
 
-    # capacitor block above the channel, shifted until its stubs clear the slices' ones
-    block = CapBlock(library, caps, inputs)
-    offset = 0.0
-    while any(abs(offset + bx - px) < PIN_PITCH - 1e-6 for _, bx, _, _ in block.pins for _, px, _ in pins):
-        offset = snap(offset + 0.05)
+    # The capacitor block stands centred over the input pair, its input tabs right above the
+    # gate pins, so inp and inn climb on mirrored stubs. The plate trunks and then the delay
+    # capacitor move out until their stubs clear the slices' ones.
+    axis = (pair[inputs[0]][0] + pair[inputs[1]][0]) / 2
+    reach = (pair[inputs[1]][0] - pair[inputs[0]][0]) / 2
+    zone = (axis - reach - ZONE, axis + reach + ZONE)
+
+    offset = snap(axis)
+    block = CapBlock(library, caps, inputs, reach,
+                     lambda bx: all(abs(offset + bx - px) >= PIN_PITCH - 1e-6 for _, px, _ in pins))
     spans = {}
     for net, px, _ in pins:
         spans.setdefault(net, []).append(px)
     for net, bx, _, _ in block.pins:
-        spans.setdefault(net, []).append(offset + bx)
-    track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items()])
+        if net in inputs:
+            if abs(offset + bx - pair[net][0]) > 1e-6:
+                sys.exit(f"the {net} tab misses its gate pin")
+        else:
+            spans.setdefault(net, []).append(offset + bx)
+    if any(zone[0] < px < zone[1] for xs in spans.values() for px in xs):
+        sys.exit("a stub climbs between the input pair's ones")
+    # a track that reaches the pair's stubs crosses both of them
+    for net, xs in spans.items():
+        if min(xs) - 0.185 < zone[1] and max(xs) + 0.185 > zone[0]:
+            xs += [min(min(xs), zone[0] + 0.185), max(max(xs), zone[1] - 0.185)]
+    # the rails take the lowest two tracks, so that they flank no signal on both sides
+    rails = [n for n in ("vdd", "vss") if n in spans]
+    track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in rails])
+    track_of = {n: k + len(rails) for n, k in track_of.items()} | {n: k for k, n in enumerate(rails)}
     channel = height + 0.6
     block_y = channel + (max(track_of.values()) + 1) * CHANNEL_PITCH + 0.6
     top.add(gdstk.Reference(block.cell, (offset, snap(block_y))))
@@ -872,6 +964,10 @@ def main():
         stub(top, px, slice_top, track_y(net))
     for net, bx, by, layer in block.pins:
         px, py = offset + bx, block_y + by
+        if net in inputs:
+            stub(top, px, pair[net][1], py)
+            label(top, "met2", net, px, (pair[net][1] + py) / 2)
+            continue
         via(top, "via2", px, track_y(net))
         stub(top, px, track_y(net), py)
     for net, xs in spans.items():
@@ -887,7 +983,7 @@ def main():
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
-    width = max(row_width, offset + block.width)
+    width = max(row_width, offset + block.right) - min(0.0, offset + block.left)
     for piece in distinct:
         print(f"  {piece.name}: {piece.width:.2f} um wide, {piece.tracks} tracks, {len(piece.tiles)} tiles")
     print(f"sar_core: {width:.2f} um by {block_y + block.height:.2f} um, "
