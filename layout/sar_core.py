@@ -150,6 +150,9 @@ class Tile:
         self.gate_a = names[0]
         self.gate_b = names[1] if len(names) > 1 else None
         self.bars = list(dict.fromkeys(n for n in regions if n != self.rail and n not in self.internal))
+        if balanced:
+            # the shared source's bar between the two drains' bars, so it couples alike to both
+            self.bars = [self.bars[1], self.bars[0], *self.bars[2:]]
         self.right = self.length + (0.80 if self.gate_b else 0.30)
         self.left = self.length - self.right if balanced else -0.55
         if flip:
@@ -334,6 +337,15 @@ def dummy_tile(kind, w, l, flip=False):
 
 # slices
 
+def pair_up(spans, pairs):
+    """Stretches both nets of each pair in `spans` (net -> x list) over their common span."""
+    for first, second in pairs:
+        if first in spans and second in spans:
+            low, high = min(spans[first] + spans[second]), max(spans[first] + spans[second])
+            spans[first] += [low, high]
+            spans[second] += [low, high]
+
+
 def assign_tracks(spans, gap=0.8):
     """Left-edge packing of net spans (net, left, right) onto tracks; returns net -> track."""
     ends, track_of = [], {}
@@ -355,10 +367,13 @@ class Slice:
     A net named as `left` or `right` runs on the edge track, at one height in every slice of a
     chain, out to that side, where the abutting slice's edge track meets it. The delay units
     chain that way. A net named in `straight` has one PMOS pin on the rail side, and its stub
-    climbs from there to the top edge with no track, past no other net's stub or track.
+    climbs from there to the top edge with no track, past no other net's stub or track. The
+    nets of `pairs` run on tracks of equal length in a stack that mirrors each pair's first net
+    onto its second, the first pair outermost. A pair in `shielded` has an empty track either
+    side of each net, and other ports climb no closer than ZONE to its ports.
     """
 
-    def __init__(self, name, tiles, ports, left=None, right=None, straight=()):
+    def __init__(self, name, tiles, ports, left=None, right=None, straight=(), pairs=(), shielded=()):
         self.name, self.tiles, self.left, self.right = name, tiles, left, right
         self.straight = [net for net in straight if net in ports]
         self.places, pins = [], []
@@ -399,9 +414,11 @@ class Slice:
             self.port_x[net] = own[0][1]
         xs = list(self.port_x.values())
         self.zone = (min(xs) - ZONE, max(xs) + ZONE) if xs else None
-        for net in ports:
+        paired = [net for pair in shielded for net in pair if net in ports]
+        for net in paired + [n for n in ports if n not in paired]:
             if net in self.straight:
                 continue
+            guarded = [x for n, x in self.port_x.items() if n in paired or n in self.straight]
             own = [p[1] for p in pins if p[0] == net]
             low, high = (min(own), max(own)) if own else (end, end)
             if net == "vdd":
@@ -414,6 +431,7 @@ class Slice:
                 inset = TOP_INSET + 0.3 if net == "vdd" else 0.3
                 if inset <= x <= end - inset and \
                         not (self.zone and self.zone[0] < x < self.zone[1]) and \
+                        (net in paired or all(abs(x - g) >= ZONE for g in guarded)) and \
                         all(abs(x - p[1]) >= PIN_PITCH - 1e-6 or (p[0] == net and p[2] == "p" and abs(x - p[1]) < 1e-6)
                             for p in pins) and \
                         all(abs(x - other) >= PIN_PITCH - 1e-6 for other in self.port_x.values()):
@@ -433,7 +451,22 @@ class Slice:
             if net not in ("vdd", "vss") and net not in self.straight:
                 spans.setdefault(net, []).append(px)
         edges = [n for n in (left, right) if n]
-        self.track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in edges])
+        self.pairs = [p for p in pairs if p[0] in spans and p[1] in spans and not set(p) & set(edges)]
+        pair_up(spans, self.pairs)
+        self.spans = spans
+        paired = [net for pair in self.pairs for net in pair]
+        self.track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items()
+                                       if n not in edges and n not in paired])
+        lower = []
+        for first, second in self.pairs:
+            lower += [None, first, None] if (first, second) in shielded else [first]
+        partner = dict(self.pairs)
+        self.stack = lower + [partner.get(net) for net in reversed(lower)]
+        count = max(self.track_of.values(), default=-1) + 1
+        for k, net in enumerate(self.stack):
+            if net:
+                self.track_of[net] = count + k
+        count += len(self.stack)
         self.track_of = {n: k + (1 if edges else 0) for n, k in self.track_of.items()}
         if left and right and max(spans[left]) + 0.8 > min(spans[right]):
             sys.exit(f"{name}: {left} and {right} overlap on the edge track")
@@ -444,12 +477,16 @@ class Slice:
             self.edge_spans[left] = (0.0, max(spans[left]))
         if right:
             self.edge_spans[right] = (min(spans[right]), self.width)
-        self.tracks = max(self.track_of.values(), default=-1) + 1
+        self.tracks = max(list(self.track_of.values()) + [count + (1 if edges else 0) - 1]) + 1
         sides = {}
         for pin in pins:
             if pin[2] in ("n", "p") and pin[0] not in self.straight:
                 sides.setdefault(self.track_of[pin[0]], []).append(1.0 if pin[2] == "p" else 0.0)
         self.p_share = {k: sum(v) / len(v) for k, v in sides.items()}
+        if self.stack:
+            share = sum(self.p_share[self.track_of[net]] for net in paired) / len(paired)
+            for k in range(len(self.stack)):
+                self.p_share[count + (1 if edges else 0) - len(self.stack) + k] = share + 1e-6 * k
         self.n_height = max([t.height for t in tiles if t.kind == "n"], default=0) + DIFF_FROM_RAIL
         self.p_height = max([t.height for t in tiles if t.kind == "p"], default=0) + DIFF_FROM_RAIL
 
@@ -460,13 +497,20 @@ class Slice:
         # The tracks lie over both tiers, nearest the middle, those of PMOS-heavy nets higher;
         # the devices use no met3, so the tiers only part by what the tracks need.
         gap = max(0.3, (self.tracks + 1) * TRACK_PITCH + 1.0 - n_height - p_height)
-        top = n_height + gap + p_height
-        self.top = snap(top)
         edge_y = n_height + 0.15
-        slots = sorted((k for k in range(-60, 61)
-                        if 0.5 <= edge_y + k * TRACK_PITCH <= top - 0.5 and not (k == 0 and self.edge_spans)),
-                       key=lambda k: (abs(k), k))
-        used = sorted(set(self.track_of.values()) - ({0} if self.edge_spans else set()))
+        used = sorted(set(range(self.tracks)) - ({0} if self.edge_spans else set()))
+        while True:
+            # no track under a straight stub
+            top = n_height + gap + p_height
+            ceiling = min([top - 0.5] + [top - DIFF_FROM_RAIL - pin[3] - 0.185 - 0.3 - TRACK / 2
+                                         for pin in self.pins if pin[0] in self.straight])
+            slots = sorted((k for k in range(-60, 61)
+                            if 0.5 <= edge_y + k * TRACK_PITCH <= ceiling and not (k == 0 and self.edge_spans)),
+                           key=lambda k: (abs(k), k))
+            if len(slots) >= len(used):
+                break
+            gap += TRACK_PITCH
+        self.top = snap(top)
         slots = sorted(slots[:len(used)])
         order = sorted(used, key=lambda k: self.p_share.get(k, 0.5))
         place = {track: edge_y + slot * TRACK_PITCH for track, slot in zip(order, slots)}
@@ -503,14 +547,12 @@ class Slice:
             return place[self.track_of[net]]
 
         spans = {}
-        lowest = top
         for pin in self.pins:
             net, x = pin[0], pin[1]
             if net in self.straight:
                 py = top - DIFF_FROM_RAIL - pin[3]
                 via(cell, "via", x, py)
                 stub(cell, x, py, top)
-                lowest = min(lowest, py - 0.185)
                 continue
             y = track_y(net)
             if pin[2] == "rail":
@@ -526,8 +568,6 @@ class Slice:
             if not any(abs(x - other) <= SHARE + 1e-6 for other in spans.get(net, [])):
                 via(cell, "via2", x, y)
             spans.setdefault(net, []).append(x)
-        if any(y + TRACK / 2 > lowest - 0.3 for y in place.values()):
-            sys.exit(f"{self.name}: a track runs under the straight stubs")
         for net, x in self.port_x.items():
             if net in self.straight:
                 continue
@@ -540,6 +580,7 @@ class Slice:
             via(cell, "via2", x, y)
             stub(cell, x, y, top)
             spans.setdefault(net, []).append(x)
+        pair_up(spans, self.pairs)
         for net, xs in spans.items():
             y = track_y(net)
             left, right = min(xs) - 0.185, max(xs) + 0.185
@@ -750,16 +791,28 @@ class CapBlock:
 SLICE_TILES = 40
 
 
-def chunks(tiles):
-    """Tiles in netlist order, a slice's worth at a time, so that no slice needs many tracks."""
+def chunks(tiles, together=()):
+    """Tiles in netlist order, a slice's worth at a time, so that no slice needs many tracks.
+
+    A cut that would part the tiles gated by `together` moves back to before the first of them.
+    """
     count = math.ceil(len(tiles) / SLICE_TILES)
     size = math.ceil(len(tiles) / count)
-    for start in range(0, len(tiles), size):
-        yield tiles[start:start + size]
+    kept = [i for i, tile in enumerate(tiles) if set(tile.gates) & set(together)]
+    cuts = []
+    for cut in range(size, len(tiles), size):
+        if kept and kept[0] < cut <= kept[-1]:
+            cut = kept[0]
+        cuts.append(cut)
+    for start, end in zip([0] + cuts, cuts + [len(tiles)]):
+        yield tiles[start:end]
 
 
-def comparator_tiles(devices, inputs, uses):
-    """Tiles of the comparator in netlist order; its input pair and latch pairs are drawn matched."""
+def comparator_tiles(devices, inputs, uses, matched):
+    """Tiles of the comparator in netlist order; its input pair and latch pairs are drawn matched.
+
+    The drain nets of each matched pair are added to `matched`.
+    """
     tiles, taken, single = [], set(), []
     for device in devices:
         if device["name"] in taken:
@@ -779,6 +832,8 @@ def comparator_tiles(devices, inputs, uses):
             else:
                 tiles.append(pair_tile(device, partner, "interdigitated", FINGER_MAX["pair_latch"]))
             taken.update((device["name"], partner["name"]))
+            if (device["d"], partner["d"]) not in matched:
+                matched.append((device["d"], partner["d"]))
         else:
             single.append(device)
     return tiles + chained_tiles(single, uses)
@@ -805,6 +860,7 @@ def main():
     comparator_ports = subcircuits["comparator"]["ports"]
     comparator_nets = dict(zip(comparator_ports, next(line for line in instances if line[-1] == "comparator")[1:-1]))
     inputs = (comparator_nets["inp"], comparator_nets["inn"])
+    outputs = (comparator_nets["outp"], comparator_nets["outn"])
 
     mos = [d for d in devices if d["kind"] != "cap"]
     caps = [d for d in devices if d["kind"] == "cap"]
@@ -834,13 +890,14 @@ def main():
     # the comparator's trim logic in slices, then from its clock inverter on one slice, so
     # that the preamplifier and latch nodes stay short
     clock = comparator_nets["clk"]
-    tiles = comparator_tiles(comparator, inputs, uses)
+    matched = []
+    tiles = comparator_tiles(comparator, inputs, uses, matched)
     split = next(i for i, tile in enumerate(tiles) if clock in tile.gates)
     plan = [{"name": f"comparator_{k}", "tiles": chunk} for k, chunk in enumerate(chunks(tiles[:split]))]
     plan.append({"name": "comparator_core", "tiles": tiles[split:]})
     for number, group in enumerate(groups):
         entering = unit_runs[number - 1][-1]["ports"]["out"] if number > 0 else None
-        pieces = list(chunks(chained_tiles(group, uses, first=entering)))
+        pieces = list(chunks(chained_tiles(group, uses, first=entering), together=outputs))
         for k, chunk in enumerate(pieces):
             entry = {"name": f"clock_generator_{number}_{k}", "tiles": chunk}
             if k == 0 and number > 0:
@@ -893,8 +950,9 @@ def main():
         shared.insert(0, "vdd")
         if entry["name"] == "clock_generator_0_0":
             shared.append("vss")
-        slices.append((Slice(f"sar_core_{entry['name']}", entry["tiles"], shared,
-                             left=entry.get("left"), right=entry.get("right"), straight=inputs), None))
+        slices.append((Slice(f"sar_core_{entry['name']}", entry["tiles"], shared, left=entry.get("left"),
+                             right=entry.get("right"), straight=inputs, pairs=[outputs] + matched,
+                             shielded=[outputs]), None))
 
     # slices that meet on the edge track share the height of their NMOS tier
     distinct = list(dict.fromkeys(s for s, _ in slices))
@@ -948,10 +1006,17 @@ def main():
     for net, xs in spans.items():
         if min(xs) - 0.185 < zone[1] and max(xs) + 0.185 > zone[0]:
             xs += [min(min(xs), zone[0] + 0.185), max(max(xs), zone[1] - 0.185)]
-    # the rails take the lowest two tracks, so that they flank no signal on both sides
-    rails = [n for n in ("vdd", "vss") if n in spans]
-    track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in rails])
-    track_of = {n: k + len(rails) for n, k in track_of.items()} | {n: k for k, n in enumerate(rails)}
+    # The comparator's outputs take the lowest tracks on equal spans, each between two rails:
+    # vdd, outp, vss, outn and a vdd shield, which met2 ties down to the vdd track at both ends.
+    pair_up(spans, [outputs])
+    lowest = ["vdd", outputs[0], "vss", outputs[1]]
+    track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in lowest])
+    track_of = {n: k + len(lowest) + 1 for n, k in track_of.items()} | {n: k for k, n in enumerate(lowest)}
+    ties = []
+    for x, step in ((min(spans[outputs[0]]) - 0.6, -0.05), (max(spans[outputs[0]]) + 0.6, 0.05)):
+        while any(abs(x - px) < PIN_PITCH - 1e-6 for _, px, _ in pins):
+            x = snap(x + step)
+        ties.append(x)
     channel = height + 0.6
     block_y = channel + (max(track_of.values()) + 1) * CHANNEL_PITCH + 0.6
     top.add(gdstk.Reference(block.cell, (offset, snap(block_y))))
@@ -962,6 +1027,12 @@ def main():
     for net, px, slice_top in pins:
         via(top, "via2", px, track_y(net))
         stub(top, px, slice_top, track_y(net))
+    shield_y = channel + 0.3 + len(lowest) * CHANNEL_PITCH
+    Pen(top).box("met3", ties[0] - 0.185, shield_y - TRACK / 2, ties[1] + 0.185, shield_y + TRACK / 2)
+    for x in ties:
+        via(top, "via2", x, shield_y)
+        via(top, "via2", x, track_y("vdd"))
+        stub(top, x, track_y("vdd"), shield_y)
     for net, bx, by, layer in block.pins:
         px, py = offset + bx, block_y + by
         if net in inputs:
