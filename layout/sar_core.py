@@ -453,7 +453,6 @@ class Slice:
         edges = [n for n in (left, right) if n]
         self.pairs = [p for p in pairs if p[0] in spans and p[1] in spans and not set(p) & set(edges)]
         pair_up(spans, self.pairs)
-        self.spans = spans
         paired = [net for pair in self.pairs for net in pair]
         self.track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items()
                                        if n not in edges and n not in paired])
@@ -484,6 +483,7 @@ class Slice:
                 sides.setdefault(self.track_of[pin[0]], []).append(1.0 if pin[2] == "p" else 0.0)
         self.p_share = {k: sum(v) / len(v) for k, v in sides.items()}
         if self.stack:
+            # one share for the whole stack, so that it stays together and in its order
             share = sum(self.p_share[self.track_of[net]] for net in paired) / len(paired)
             for k in range(len(self.stack)):
                 self.p_share[count + (1 if edges else 0) - len(self.stack) + k] = share + 1e-6 * k
@@ -1009,12 +1009,14 @@ def main():
     # The comparator's outputs take the lowest tracks on equal spans, each between two rails:
     # vdd, outp, vss, outn and a vdd shield, which met2 ties down to the vdd track at both ends.
     pair_up(spans, [outputs])
+    for rail in ("vdd", "vss"):
+        spans[rail] += [min(spans[outputs[0]]), max(spans[outputs[0]])]
     lowest = ["vdd", outputs[0], "vss", outputs[1]]
     track_of = assign_tracks([(n, min(xs) - 0.4, max(xs) + 0.4) for n, xs in spans.items() if n not in lowest])
     track_of = {n: k + len(lowest) + 1 for n, k in track_of.items()} | {n: k for k, n in enumerate(lowest)}
-    ties = []
+    ties, taken = [], [px for _, px, _ in pins] + [offset + bx for _, bx, _, _ in block.pins]
     for x, step in ((min(spans[outputs[0]]) - 0.6, -0.05), (max(spans[outputs[0]]) + 0.6, 0.05)):
-        while any(abs(x - px) < PIN_PITCH - 1e-6 for _, px, _ in pins):
+        while any(abs(x - px) < PIN_PITCH - 1e-6 for px in taken) or zone[0] < x < zone[1]:
             x = snap(x + step)
         ties.append(x)
     channel = height + 0.6
