@@ -201,11 +201,19 @@ and a channel of tracks at 1 um pitch above them joins their ports, the trim cap
 delay capacitor of the late clks copy. The matching is drawn where the core needs it:
 
 - The input pair has 12 fingers of 3 um a side in common-centroid order (ABBA, two fingers around
-  each drain), with a dummy transistor at each end.
+  each drain), with a dummy transistor at each end. Both gate nets have a poly bar, a pad at their
+  own end of the pair and a met1 riser, the pads 15.1 um apart and mirrored about the pair's
+  centre, and the right dummy is the left one mirrored.
 - The latch pairs are interdigitated.
 - The 64 trim capacitors form an array of 16 columns and 4 rows, the inn half the mirror image of
   the inp half with its wiring mirrored too, the smallest bits at the centre of each half and a
-  ring of dummy units tied to vss.
+  ring of dummy units tied to vss. The array stands centred over the input pair, with the inp
+  and inn tabs right above the two gate pads, so that inp and inn each climb on one straight
+  met2 stub and use no track.
+- In the comparator's slice the tracks of intp and intn, latp and latn, and outp and outn have
+  equal lengths and are stacked as outp, intp, latp, latn, intn and outn, with an empty track
+  either side of each output. In the channel outp and outn run at equal length between the vdd
+  and vss tracks and a vdd shield.
 - The delay unit is drawn once and placed twelve times (u1 to u10 and the one-shot) in one
   orientation. Neighbouring units meet on an edge track at their common side.
 
@@ -217,9 +225,25 @@ the extracted core in every whole-converter row.
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 477 devices and 24 ports match |
-| Area (sar_core.area_um2) | 28,465 um2, 452 um by 67 um |
-| Wiring capacitance extracted | 1,398 fF |
+| Area (sar_core.area_um2) | 28,293 um2, 454 um by 66 um |
+| Wiring capacitance extracted | 1,432 fF |
 | Planted fault input_pair_halves_crossed | caught by LVS |
+
+The check figures are from commit f4aa402.
+
+On the extracted core inp and inn carry 40.2 fF each, intp and intn 14.3 and 14.6 fF, latp and latn
+14.0 and 13.9 fF, and outp and outn 20.3 and 21.6 fF. Before, inp carried 47.4 fF against 42.7 fF
+on inn, and the offset after trim moved by up to 5.8 mV at the lower common modes. The note "Core
+layout: wiring capacitance far above the schematic's estimates" (section "Unequal pair nets") has
+the cause and the fix. comp_trim on the nominal sample (`signoff sim signoff/sar_adc.toml comp_trim
+--corner C --samples 0`, commit 4fd9c5a) now gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Offset before trim | 0.75 mV | 0.75 mV | 0.75 mV |
+| Trim code | 16 | 16 | 16 |
+| Offset after trim at 0.6 V common mode | 0.5 mV | 0.5 mV | 1.0 mV |
+| Offset after trim at 0.3, 0.075 and 0.01 V | 1.25, 1.75, 1.75 mV | 1.25, 1.25, 1.25 mV | 1.75, 2.25, 2.25 mV |
 
 The bench core_convert simulates the extracted core alone, under the same options and step guard
 as the other benches. Its inputs are 0.25 LSB apart at a common mode of 0.6 V on both capacitor
@@ -228,14 +252,21 @@ unless done follows exactly ten strobes.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Last bit after the sampling edge (core_last_bit) | 91.6 ns | 131.8 ns | 69.9 ns | at most 250 ns |
-| First strobe after the sampling edge | 3.06 ns | 4.25 ns | 2.56 ns | |
-| Unit delay d (u1 to u2) | 0.600 ns | 0.834 ns | 0.462 ns | |
-| Narrowest pulse leaving u10, over d | 3.01 | 3.20 | 2.80 | |
-| Core's energy from vdd over the conversion | 32.9 pJ | 29.4 pJ | 40.7 pJ | |
-| CPU time of one run | 123 s | 117 s | 74 s | |
+| Last bit after the sampling edge (core_last_bit) | 94.3 ns | 135.5 ns | 71.9 ns | at most 250 ns |
+| First strobe after the sampling edge | 2.93 ns | 4.11 ns | 2.44 ns | |
+| Unit delay d (u1 to u2) | 0.600 ns | 0.835 ns | 0.462 ns | |
+| Narrowest pulse leaving u10, over d | 3.01 | 3.16 | 2.81 | |
+| Core's energy from vdd over the conversion | 33.1 pJ | 30.2 pJ | 41.0 pJ | |
+| CPU time of one run | 82 s | 96 s | 73 s | |
 
-The whole converter on the extracted core, from convert_main:
+These figures are from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
+commit 4fd9c5a, whose layout equals that of f4aa402. Before the pair nets were drawn alike (layout
+of commit acd6d92) the last bit came at 91.6, 131.8 and 69.9 ns and the core took 32.9, 29.4 and
+40.7 pJ. The comparator's own nodes now carry 0.9 to 1.7 fF more wiring each, on tracks of equal
+length.
+
+The whole converter on the extracted core, from convert_main, was not run again on this layout.
+Its figures are from the layout of commit acd6d92:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -247,27 +278,26 @@ The whole converter on the extracted core, from convert_main:
 | Cmp hold after clkr, capture delay, hold margin | 3.34, 0.73, 2.61 ns | 4.72, 1.04, 3.68 ns | 2.56, 0.60, 1.97 ns |
 | ngspice time per conversion (one thread, shared cores) | 103 s | 123 s | 69 s |
 
-All these figures come from `signoff sim signoff/sar_core.toml core_convert` and `signoff sim
-signoff/sar_adc.toml convert_main`, one corner at a time, on the layout of commit acd6d92. The
-blocks were first sized for the schematic's wire estimates, and on the drawn core d was 0.94 ns at
-tt and the last bit 127 ns in convert_main. They are now sized for the extracted wiring
-(doc/notes/sar_core-layout-parasitics.md), so d is again at least the schematic's 0.581, 0.797 and
-0.442 ns, which the DAC's settling was checked with. The last bit is still 25 to 30% later than
-the schematic's 67.6, 92.6 and 52.8 ns, mostly in the comparator's decision and in the path from
-the last unit through the busy OR to clkc. The drawn wiring also costs power. `signoff sim
-signoff/sar_adc.toml model_agree --corner tt` on the same commit gives 93.6 uW (81.9 uW from vdd
-and 11.7 uW from vref) against the specification's 65 uW and the schematic's 55.8 uW, so the power
-row now misses and stands in signoff/pending.
+The convert_main figures come from `signoff sim signoff/sar_adc.toml convert_main`, one corner at a
+time, on the layout of commit acd6d92. The blocks were first sized for the schematic's wire
+estimates, and on the drawn core d was 0.94 ns at tt and the last bit 127 ns in convert_main. They
+are now sized for the extracted wiring (doc/notes/sar_core-layout-parasitics.md), so d is again at
+least the schematic's 0.581, 0.797 and 0.442 ns, which the DAC's settling was checked with. The
+last bit is still 25 to 30% later than the schematic's 67.6, 92.6 and 52.8 ns, mostly in the
+comparator's decision and in the path from the last unit through the busy OR to clkc. The drawn
+wiring also costs power. `signoff sim signoff/sar_adc.toml model_agree --corner tt` on the same
+commit gives 93.6 uW (81.9 uW from vdd and 11.7 uW from vref) against the specification's 65 uW and
+the schematic's 55.8 uW, so the power row now misses and stands in signoff/pending.
 
-The core's energy row comes from `signoff run signoff/sar_core.toml -j 2` on commit 261f92c, in
-which core_convert reads the core's own supply current from 1 ns before the sampling edge to the
-end of its one conversion (vref adds 0.07 pJ). At tt the 32.9 pJ would be 66 uW at 2 MS/s. About
-19 pJ of it is wiring that the loop's nets charge about ten times a conversion: the taps, the
-latch and its clear, clkr, busy, clkc, outp and the comparator's own nodes. A floorplan in two rows
-with a shared channel between them (commit f8ce79b, reverted) was DRC clean and matched in LVS at
-24,521 um2, but it saved only 0.2 pJ of that wiring, because every net between the rows climbs
-through a channel of 43 tracks. doc/notes/sar_core-layout-parasitics.md has the breakdown and
-what a layout that cuts it needs.
+core_convert reads the core's own supply current from 1 ns before the sampling edge to the end of
+its one conversion (vref adds 0.08 pJ). At tt the 33.1 pJ would be 66 uW at 2 MS/s. On the layout
+before the pair nets were drawn alike (`signoff run signoff/sar_core.toml -j 2` on commit 261f92c,
+32.9 pJ), about 19 pJ of it was wiring that the loop's nets charge about ten times a conversion:
+the taps, the latch and its clear, clkr, busy, clkc, outp and the comparator's own nodes. A
+floorplan in two rows with a shared channel between them (commit f8ce79b, reverted) was DRC clean
+and matched in LVS at 24,521 um2, but it saved only 0.2 pJ of that wiring, because every net
+between the rows climbs through a channel of 43 tracks. doc/notes/sar_core-layout-parasitics.md has
+the breakdown and what a layout that cuts it needs.
 
 ![Layout of sar_core](doc/plots/sar_core_layout.png)
 

@@ -106,3 +106,73 @@ We tried a folded floorplan in layout/sar_core.py. The lower row held t_setup wi
 Its wiring energy, estimated as above with the activity of the run on commit acd6d92, came to 18.8 pJ against 19.0 pJ. outp (21 to 13 fF), busy (23 to 19 fF), clkr (15 to 11 fF) and clear_b (21 to 17 fF) fell, but valid rose from 13 to 29 fF, clkc from 20 to 24 fF and the taps of u9 and u10 by 3 fF, because the channel between the rows needed 43 tracks and every net that joins the rows climbs through it. The extracted wiring rose from 1,398 to 1,541 fF in all, and inp and inn grew from 47 and 43 fF to 64 and 65 fF on their way to the capacitor block at the far end. We did not keep it, and the sizes raised for the drawn wiring stay as they are. The change is commit f8ce79b, reverted in the next commit.
 
 What the trial shows is that the loop's nets must not pass through a shared channel at all. A layout that cuts the wiring energy needs the OR, clkc and the latch inside the rows, next to the units and the comparator, with the taps, busy and clear_b on tracks of the slices themselves. Only then can the tap PMOS (0.84 um), the busy OR (0.84 um NANDs, 2.52 um NOR3 and busy driver), the clkc NOR, the clkr and pulse drivers and the comparator's output drivers go back toward the schematic's sizes.
+
+## Unequal pair nets
+
+### What failed
+
+On the extracted core the comparator's inputs and outputs carried unequal wiring: 47.4 fF on inp against 42.7 fF on inn, and 20.7 fF on outp against 23.7 fF on outn (`signoff extract signoff/sar_core.toml` on commit 95d3136). The offset after trim then moved with the common mode, which it does not do on the schematic. `signoff sim signoff/sar_adc.toml comp_trim --corner tt --samples 0` on the same commit gave 3.88 mV before trim, code 14, 0.43 mV after trim, and -2.33, -4.26 and -4.64 mV at the lower common modes of 0.3, 0.075 and 0.01 V.
+
+### Cause
+
+The trim array stood near the left end of the row, above the trim logic, with the inp tab near the left edge of the array and the inn tab near its right edge. To reach it, inp ran 56 um along the channel, beside the trim3 and trim4 tracks and across the trim logic's stubs, while inn ran 20 um. In the comparator's slice the two inputs climbed to tracks at different heights, and inside the input pair inp's gate bar and pad lay next to the drain bars while inn's lay on the rail side, with a riser that inp lacked. So inp coupled 0.74 fF to trim4 and 1.90 fF to the late clks copy, against nothing and 1.38 fF on inn.
+
+outp and outn had tracks of different heights and lengths in each slice and in the channel, with different neighbours. outn ran beside clkc (2.5 fF), busy (1.9 fF) and cnb (1.5 fF). The slice cut in the clock generator fell inside the resolved-output detect, so outn reached into both slices (a 14.5 um track in the second, against 4.7 um for outp), and clkc's port climbed 1.2 um from outn's.
+
+The integrating and latch nodes matter as much. Balancing the inputs alone (commit 901aad7) brought inp and inn to 39.8 fF each, but the comparator's tracks moved with it: intp and intn carried 14.0 and 14.5 fF, and coupled 0.35 and 2.33 fF to latp. comp_trim at tt then gave 11.25 mV before trim, code 10, 0.40 mV after trim, and -3.16, -6.16 and -6.91 mV at the lower common modes, worse than before.
+
+### Fix
+
+| Where | Change |
+|---|---|
+| Input pair | Both gate nets have a bar, a pad at their own end and a met1 riser, the pads mirrored about the pair's centre and both pins on the rail side. Every source and drain strip crosses both gate bars. The source's bar lies between the two drains' bars, and the pins of all three sit at the centre. The right dummy is the left one mirrored, at the same gap. |
+| Trim array | Centred over the input pair, with the inp and inn tabs right above the two gate pins. inp and inn each climb on one met2 stub from the pin to the array and use no track. Other ports keep 1.5 um away from these stubs, a channel track that reaches them crosses both, and no slice track runs under them. The plate trunks and the delay capacitor step outwards until their stubs clear the slices' ones. |
+| Comparator's slice | intp and intn, latp and latn, and outp and outn each have tracks of equal length, stacked as outp, intp, latp, latn, intn and outn, with an empty track either side of each output. Other ports keep 1.5 um away from the outputs' ports. The slice grows when the tracks need more room below the input stubs. |
+| Channel | outp and outn take the lowest tracks at equal length, between vdd, vss and a vdd shield that met2 ties down to the vdd track at both ends. |
+| Clock generator | A slice cut no longer falls among the gates of outp and outn, so the resolved-output detect stays in one slice. |
+
+We tried other orders of the stack in the comparator's slice, on uncommitted copies of the script. With the integrating nodes inside the latch nodes the last bit came 1.7 to 2.0 ns sooner at tt, but latn carried 0.5 fF more than latp, and the offset after trim moved by 1.75 and 2.75 mV at the lower common modes. With an empty track in the middle of the stack, or none between outp and intp, the nodes stayed balanced and the offsets after trim were those of commit 4fd9c5a, but the last bit came 0.7 and 1.5 ns later than on that commit.
+
+### Results
+
+Wiring of each pair net, from `signoff extract signoff/sar_core.toml` on commits 95d3136 (before) and 4fd9c5a (after), in fF:
+
+| Net | Before | Largest couplings before | After | Largest couplings after |
+|---|---|---|---|---|
+| inp | 47.4 | plate_p4 12.87, vss 10.26, plate_p3 6.34, plate_p2 2.97 | 40.2 | plate_p4 12.42, vss 7.81, plate_p3 6.26, plate_p2 2.83 |
+| inn | 42.7 | plate_n4 12.51, vss 8.59, plate_n3 6.26, vdd 3.24 | 40.2 | plate_n4 12.48, vss 7.87, plate_n3 6.32, vdd 2.97 |
+| outp | 20.7 | vss 6.17, vdd 5.30, outn 2.20, clkc 2.11 | 20.3 | vss 7.42, vdd 5.69, outn 1.19, clks_late 1.13 |
+| outn | 23.7 | vss 8.04, clkc 2.53, outp 2.20, outp_b 2.06 | 21.6 | vdd 6.97, vss 6.87, outp_b 1.53, outp 1.19 |
+| intp | 13.4 | tail 4.07, intn 3.89, vdd 1.88, latp 1.72 | 14.3 | tail 4.70, latp 2.77, vdd 2.05, intn 1.05 |
+| intn | 13.5 | intp 3.89, vdd 3.74, tail 2.79, inn 0.69 | 14.6 | tail 4.76, latn 3.04, vdd 2.63, intp 1.05 |
+| latp | 12.3 | latn 4.43, vdd 2.28, intp 1.72, vss 1.54 | 14.0 | latn 4.94, intp 2.77, vdd 2.16, vss 1.76 |
+| latn | 12.5 | latp 4.43, clks_late 2.59, vdd 1.95, vss 1.46 | 13.9 | latp 4.94, intn 3.04, vdd 2.19, vss 1.27 |
+
+The plate couplings of inp and inn are the met4 sheet over the trim units' bottom plates. outn still carries 1.3 fF more than outp, from neighbours that are not mirrored. The gates of outp and outn do not stand in mirrored places in the clock generator's slice, where outn couples 1.53 fF to outp_b against 0.54 fF from outp to outn_b, and in the comparator's slice outp couples 1.13 fF to the late clks copy.
+
+Couplings from inp and inn to the nets that switch with a decision are now at most 0.1 fF apart (0.96 fF to intp against 0.86 fF to intn, 1.20 and 1.10 fF to tail). The late clks copy couples 0.075 and 0.071 fF, and trim0 to trim4 no longer couple to either.
+
+comp_trim on the nominal sample, `signoff sim signoff/sar_adc.toml comp_trim --corner CORNER --samples 0` (mV):
+
+| Commit | Corner | Before trim | Code | After trim | At 0.3 V | At 0.075 V | At 0.01 V |
+|---|---|---|---|---|---|---|---|
+| 95d3136 | tt | 3.88 | 14 | 0.43 | -2.33 | -4.26 | -4.64 |
+| 901aad7 | tt | 11.25 | 10 | 0.40 | -3.16 | -6.16 | -6.91 |
+| 4fd9c5a | tt | 0.75 | 16 | 0.50 | 1.25 | 1.75 | 1.75 |
+| 95d3136 | ss_cold | 5.75 | 13 | 0.20 | -2.55 | -4.86 | -5.61 |
+| 4fd9c5a | ss_cold | 0.75 | 16 | 0.50 | 1.25 | 1.25 | 1.25 |
+| 95d3136 | ff_hot | 1.75 | 15 | 0.40 | -1.85 | -3.91 | -4.29 |
+| 4fd9c5a | ff_hot | 0.75 | 16 | 1.00 | 1.75 | 2.25 | 2.25 |
+
+The offsets at the lower common modes are read to 1.5 mV steps. They now stay within 1.25 mV of the offset at the MSB's common mode at every corner, against 4.7 to 5.8 mV before, and the trim picks the centre code as on the schematic.
+
+core_convert, `signoff sim signoff/sar_core.toml core_convert`, one corner at a time on commit 4fd9c5a, against the layout of commit acd6d92:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Last bit, before and after (ns) | 91.6, 94.3 | 131.8, 135.5 | 69.9, 71.9 |
+| d, before and after (ns) | 0.600, 0.600 | 0.834, 0.835 | 0.462, 0.462 |
+| Pulse leaving u10 over d, before and after | 3.01, 3.01 | 3.20, 3.16 | 2.80, 2.81 |
+| Core's energy from vdd, before and after (pJ) | 32.9, 33.1 | 29.4, 30.2 | 40.7, 41.0 |
+
+The comparator's own nodes carry 0.9 to 1.7 fF more wiring each on their tracks of equal length, and the last bit comes 2.7 ns later at tt. The extracted wiring rose from 1,398 to 1,432 fF, and the core shrank from 28,465 to 28,293 um2, because the channel needs 18 tracks instead of 21. Both DRC decks are clean, LVS matches 477 devices and 24 ports, and LVS still catches input_pair_halves_crossed (`signoff run signoff/sar_core.toml --only drc,lvs,pex,faults` on commit f4aa402). convert_main was not run on this layout.
