@@ -131,7 +131,7 @@ The integrating and latch nodes matter as much. Balancing the inputs alone (comm
 | Channel | outp and outn take the lowest tracks at equal length, between vdd, vss and a vdd shield that met2 ties down to the vdd track at both ends. |
 | Clock generator | A slice cut no longer falls among the gates of outp and outn, so the resolved-output detect stays in one slice. |
 
-We tried other orders of the stack in the comparator's slice, on uncommitted copies of the script. With the integrating nodes inside the latch nodes the last bit came 1.7 to 2.0 ns sooner at tt, but latn carried 0.5 fF more than latp, and the offset after trim moved by 1.75 and 2.75 mV at the lower common modes. With an empty track in the middle of the stack, or none between outp and intp, the nodes stayed balanced and the offsets after trim were those of commit 4fd9c5a, but the last bit came 0.7 and 1.5 ns later than on that commit.
+We tried other orders of the stack in the comparator's slice, on uncommitted copies of the script. With the integrating nodes inside the latch nodes the last bit came 1.7 to 2.0 ns sooner at tt than on commit 4fd9c5a, but latn carried 0.5 fF more than latp, and the offset after trim moved by 1.75 and 2.75 mV at the lower common modes. With an empty track in the middle of the stack, or none between outp and intp, the nodes stayed balanced and the offsets after trim were those of commit 4fd9c5a, but the last bit came 0.7 and 1.5 ns later than on that commit. With the latch nodes outermost and the outputs between them and the integrating nodes, the last bit came 1.5 ns sooner and the core took 32.6 pJ, but at tt the offset after trim moved by 1.75 mV at the lower common modes, from -0.1 mV at code 15.
 
 ### Results
 
