@@ -11,7 +11,7 @@
 xclksinvp clks_b clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, p at twice n
 xclksinvn clks_b clks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xslowp clks_dly clks_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast rise, so clks reaches clkc at once
-xslown clks_dly clks_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 1.5 into 66 fF, t_first 2.4 ns at tt
+xslown clks_dly clks_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 2.2 into 66 fF; at L 1.5 the first strobe at ff 1.89 V -20 C came 0.6 ns after the trim plates moved, before they settled
 xcslow clks_dly vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6  $ 2 fF/um2 plus edge, about 66 fF
 xlatep1 clks_late_b_p1 clks_dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NOR2, minimum
 xlatep2 clks_late_b clks clks_late_b_p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -19,7 +19,7 @@ TRACK_NS = 100.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
 OPTIONS = f"klu reltol={spice.RELTOL:g}"
-SAVES = ["v(clks)", "v(xcore.outp)", "v(xcore.outn)", "v(topp)", "v(topn)"]
+SAVES = ["v(clks)", "v(xcore.outp)", "v(xcore.outn)", "v(topp)", "v(topn)", "v(outdiff)"]
 
 
 def bench_body(env):
@@ -41,6 +41,10 @@ def bench_body(env):
     lines.append(f"vsampling sampling 0 pulse(0 1 {TRACK_NS - 0.5:g}n 0.1n 0.1n 2n 1)")
     lines.append(spice.step_guard("(v(sampling) + (v(xcore.clkc) > {vdd/2}))"))
     lines.append(spice.front_end("rsthigh", "eoc"))
+
+    # Near the threshold at a low common mode both outputs can pass vdd/2 together before the
+    # latch regenerates, so the run stops on their difference rather than on either output.
+    lines.append("boutdiff outdiff 0 v = v(xcore.outp) - v(xcore.outn)")
     return "\n".join(lines)
 
 
@@ -50,8 +54,8 @@ class ComparatorBench:
     def __init__(self, env, name="trim"):
         self.env = env
         self.session = spice.Session(env, name, bench_body(env), SAVES, OPTIONS)
-        for output in ("outp", "outn"):
-            self.session.command(f"stop when v(xcore.{output}) > {env['vdd'] / 2:.4f}")
+        self.session.command(f"stop when v(outdiff) > {env['vdd'] / 2:.4f}")
+        self.session.command(f"stop when v(outdiff) < {-env['vdd'] / 2:.4f}")
         self.mode = None
         self.code = None
         self.decisions = 0
