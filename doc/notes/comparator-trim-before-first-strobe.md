@@ -10,4 +10,4 @@ The comparator moves its trim plates when the four-stage copy of clks inside it 
 
 ## Fix
 
-The slow pull-down is now L 2.2 um instead of 1.5 um, so the first strobe comes later at every corner. The unit chain and the windows are unchanged. dac_settle now gives 0.181, 0.345 and 0.131 LSB at the three crossings, and 0.12 LSB at ss_cold and 0.23 LSB at ff_hot (`signoff sim` of dac_settle, one corner each, on commit d13558f). The first strobe in convert_main at tt moved from 3.06 to 3.98 ns and the last bit from 85.5 to 88.0 ns, with the same code error.
+The slow pull-down is now L 2.2 um instead of 1.5 um, so the first strobe comes later at every corner. The unit chain and the windows are unchanged. dac_settle now gives 0.181, 0.345 and 0.131 LSB at the three crossings, and 0.12 LSB at ss_cold and 0.23 LSB at ff_hot (`signoff sim` of dac_settle, one corner each, on commit d13558f). convert_main at tt on the same commit gives the first strobe 3.98 ns after the edge, the last bit at 88.0 ns and a code error of 0.138 LSB.
