@@ -97,62 +97,82 @@ passives against the transistors. The target is not part of CI.
 | ss_cold_rc_low | ss | 1.71 V | -20 C | low |
 | ff_hot_rc_high | ff | 1.89 V | 105 C | high |
 
-The figures below are from `make crossings` on commit 10b6d9f (schematic, nominal sample), which
-took 56 minutes of wall time and 109 CPU-minutes. One row was missed: the bootstrap switch puts
-1.957 V across two devices at ff_hot_rc_high, against the 1.95 V of switch_voltage. Every other
-row held at every crossing. u10_pulse, u10_pulse_mismatch and hold_margin are the project's own
-rows in signoff/closure.toml.
+The figures below are from `make crossings` on commit 188690a (extracted core, nominal sample),
+which took about 45 minutes of wall time at two jobs. u10_pulse, u10_pulse_mismatch, hold_margin
+and switch_tracking are the project's own rows. Three rows were missed and one bench failed, and
+the table marks each. The fixes follow the table.
 
 | Figure (row) | Limit | ss_hot | ff_hot_low_vdd | ff_cold | sf_cold | ss_cold_rc_low | ff_hot_rc_high | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Code error, four DC inputs (main_corners) | at most 2 LSB | 0.05 LSB | 0.30 LSB | 0.62 LSB | 0.23 LSB | 0.23 LSB | 0.05 LSB | convert_main |
-| Last bit after the sampling edge | | 88.6 ns | 61.6 ns | 51.7 ns | 63.9 ns | 91.0 ns | 52.7 ns | convert_main |
-| First strobe after the sampling edge (t_first) | | 4.09 ns | 2.26 ns | 1.50 ns | 1.83 ns | 2.72 ns | 2.53 ns | convert_main |
-| Unit delay d | | 0.744 ns | 0.529 ns | 0.453 ns | 0.579 ns | 0.797 ns | 0.441 ns | convert_main |
-| Narrowest pulse leaving u10, over d (u10_pulse) | at least 1.1 | 2.46 | 2.39 | 2.33 | 2.27 | 2.48 | 2.36 | convert_main |
-| Hold margin of cmp after clkr (hold_margin) | at least 0 | 2.12 ns | 1.50 ns | 1.30 ns | 1.65 ns | 2.31 ns | 1.25 ns | convert_main |
-| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.071 LSB | 0.103 LSB | 0.112 LSB | 0.077 LSB | 0.074 LSB | 0.167 LSB | dac_settle |
-| Largest voltage across two terminals of a switch device (switch_voltage) | at most 1.95 V | 1.75 V | 1.74 V | 1.92 V | 1.93 V | 1.76 V | **1.957 V, missed** | switch_stress |
-| Comparator offset before trim, nominal sample | | -0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | +0.38 mV | comp_trim |
-| Comparator offset after trim, nominal sample (code) | within ±1.5 mV | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | 0.0 mV (16) | comp_trim |
+| Code error, four DC inputs (main_corners) | at most 2 LSB | 0.296 LSB | 0.525 LSB | 0.138 LSB | 0.138 LSB | 0.138 LSB | 0.296 LSB | convert_main |
+| Last bit after the sampling edge | | 119.6 ns | 79.0 ns | 65.0 ns | 87.7 ns | 120.0 ns | 68.6 ns | convert_main |
+| First strobe after the sampling edge | | 4.85 ns | 2.76 ns | 1.90 ns | 2.35 ns | 3.50 ns | 2.94 ns | convert_main |
+| Unit delay d | | 0.833 ns | 0.535 ns | 0.439 ns | 0.643 ns | 0.836 ns | 0.464 ns | convert_main |
+| Narrowest pulse leaving u10, over d (u10_pulse) | at least 1.1 | 2.90 | 2.82 | 3.02 | 3.12 | 3.17 | 2.80 | convert_main |
+| Hold margin of cmp after clkr (hold_margin) | at least 0 | 3.60 ns | 2.29 ns | 1.92 ns | 2.71 ns | 3.69 ns | 1.98 ns | convert_main |
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.175 LSB | 0.197 LSB | **0.95 LSB, missed** | **1.23 LSB, missed** | **0.556 LSB, missed** | 0.242 LSB | dac_settle |
+| Largest voltage across two terminals of a switch device (switch_voltage) | at most 1.95 V | 1.746 V | 1.744 V | 1.922 V | 1.922 V | 1.761 V | 1.928 V | switch_stress |
+| Held minus source at every sampling edge (switch_tracking) | at most 2.34 mV | 0.88 mV | 0.62 mV | 0.80 mV | 0.76 mV | 1.24 mV | 0.48 mV | switch_stress |
+| Comparator offset before trim, nominal sample | | 0.75 mV | **bench failed** | 0.25 mV | -0.25 mV | 0.25 mV | 1.25 mV | comp_trim |
+| Offset after trim (code) | within ±1.5 mV | 1.0 mV (16) | **bench failed** | 0.5 mV (16) | 0.0 mV (16) | 0.5 mV (16) | -0.6 mV (15) | comp_trim |
+| Offset after trim at 0.3, 0.075 and 0.01 V | | 1.75, 2.25, 2.25 mV | **bench failed** | 1.25, 1.75, 1.75 mV | 1.25, 1.25, 1.25 mV | 1.25, 1.25, 1.25 mV | 0.15, 0.15, 0.65 mV | comp_trim |
 
-At ff_hot_rc_high the bootstrapped gate reaches 2.71 V at the over-range input, and 0.6 ns after
-the sampling edge xpgatedown (drain to source) and xgatedown (gate to source) of both switches
-see 1.957 V. At ff_hot, whose capacitance is low, the largest is 1.92 V (CI run above). The
-switch is not changed yet, and the miss is on the pending list. The offsets are read on the last
-ramp of the trim search, whose step is 0.75 mV, so ±0.38 mV before trim and 0.0 mV after mean
-within half a step of those values. The first strobe at ff_cold, 1.50 ns, sits on the 1.5 ns
-floor that the clock generator's late clks was sized for (doc/notes/clock_generator-t-first.md).
-The last bit is printed by convert_main here, and the last_bit row, which convert_dc holds, was
-not run at the crossings.
+The three misses of dac_residual were all at strobe 1, at the three cold crossings. The trim
+plates moved before the first strobe but had not settled when it came, since the clock
+generator's late clks was fast in the cold. Its slow pull-down is now L 2.2 um instead of 1.5 um
+(doc/notes/comparator-trim-before-first-strobe.md). comp_trim failed at ff_hot_low_vdd because
+both comparator outputs crossed vdd/2 together near the threshold at the lowest common mode, and
+the bench stopped there. It now stops on the outputs' difference
+(doc/notes/comp_trim-outputs-together.md). The narrowest pulse over mismatch samples did not run,
+because pulse_u10's deck still saved the clock generator's taps by their schematic names.
 
-The same run gave the narrowest pulse leaving u10 over 20 mismatch samples at tt (pulse_u10, one
-conversion of +0.25 V a sample at trim code 16, seeds 1 to 20). It is 2.13 d at its narrowest
-(seed 12) and 2.69 d at its widest, with a sigma of 0.12 d, against the 1.1 d of
-u10_pulse_mismatch. The unit delay over the samples is 0.562 to 0.596 ns.
+Run again after the fixes, one bench at one crossing (`signoff sim signoff/closure.toml BENCH
+--corner C --samples 0`, commit d13558f):
+
+| Figure (row) | Limit | ff_hot_low_vdd | ff_cold | sf_cold | ss_cold_rc_low | Bench |
+|---|---|---|---|---|---|---|
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | | 0.181 LSB | 0.345 LSB | 0.131 LSB | dac_settle |
+| Offset before trim, after trim (code) | within ±1.5 mV after | 1.25 mV, -0.6 mV (15) | | | | comp_trim |
+| Offset after trim at 0.3, 0.075 and 0.01 V | | 0.15, 0.15, 0.15 mV | | | | comp_trim |
+
+The other benches and crossings were not run again after the fixes, which moved the first strobe
+about 0.9 ns later at tt and changed only how the trim bench stops.
+
+The narrowest pulse leaving u10 over 20 mismatch samples at tt (pulse_u10, one conversion of
++0.25 V a sample at trim code 16, seeds 1 to 20, `signoff sim signoff/closure.toml pulse_u10
+--corner tt --samples 20` on commit 6737aae, extracted core) is 2.79 d at its narrowest (sample
+13) and 3.27 d at its widest, with a sigma of 0.12 d, against the 1.1 d of u10_pulse_mismatch.
+The unit delay over the samples is 0.576 to 0.622 ns and the last bit 86.3 to 88.5 ns.
 
 ### Trim extremes
 
 `make trim-extremes` plants a comparator offset at each end of the trim range and checks that the
 trim search meets it. For each patch it copies the project to build/trim_extremes/, applies the
-patch with `patch -p1`, and runs convert_dc on the copy at tt. That is the trim search of
-dsar/trim.py, then eight DC conversions at the code that it picks, held to dc_linearity and
-last_bit. The target fails unless the picked code is within one of the patch's code.
-tests/cases/trim_code_0.patch narrows the inn input device from 36 to 19.5 um, and
-tests/cases/trim_code_31.patch narrows inp to 20 um. The widths were chosen from a few short
-runs of the trim bench's comparator at code 16, which are not kept. The patches edit the
-comparator's schematic, so they reach the simulation only while sar_adc.toml simulates the core
-from it. Against an extracted core the search would stay near code 16 and the target would fail.
+patch with `patch -p1`, draws the patched core again, and runs convert_dc on the copy at tt. That
+is the trim search of dsar/trim.py, then eight DC conversions at the code that it picks, held to
+dc_linearity and last_bit. The target fails unless the picked code is within one of the patch's
+code and both rows are met. tests/cases/trim_code_0.patch narrows the inn input device from 36 to
+18 um, and tests/cases/trim_code_31.patch widens it to 68 um. The widths come from runs of
+comp_trim on patched copies at tt, which are not kept. A narrowed inp cannot be drawn, because
+its gate pad then meets a trim unit under the script's placement.
 
-Run on the files of commit 10b6d9f (schematic, nominal sample, 30 CPU-minutes for both):
+Run on commit 39478a5 (extracted core, nominal sample, about 25 CPU-minutes for both):
 
 | Patch | Offset before trim | Code picked | Offset after trim | Code error, eight DC inputs (dc_linearity) | Last bit (last_bit) |
 |---|---|---|---|---|---|
-| trim_code_0 | +25.22 mV | 0 | -0.01 mV | 0.29 LSB | 66.5 ns |
-| trim_code_31 | -24.09 mV | 31 | -0.47 mV | 0.50 LSB | 66.6 ns |
+| trim_code_0 | +30.94 mV | 0 | +2.15 mV | 1.58 LSB | 87.7 ns |
+| trim_code_31 | -26.81 mV | 31 | 0.00 mV | **2.71 LSB, missed** | 89.5 ns |
 
-So code 0 moves the threshold by -25.2 mV and code 31 by +23.6 mV at tt, 1.58 mV a code on both
-sides. The range is not symmetric about code 16, because code 31 is only 15 codes from it.
+The search picks both ends of the range. The code-0 plant sits 2.15 mV past the end of the range,
+since the finger width moves in steps and 18.5 um gave code 1. The code-31 case misses the 2 LSB
+of dc_linearity with its offset trimmed to zero. A pair whose widths differ by two to one has an
+offset that moves with the common mode. On the trim bench at code 31 the offset after trim was
+0.0 mV at 0.6 V but +3.2, +5.4 and +5.8 mV at 0.3, 0.075 and 0.01 V, so the later decisions are
+off by up to 2.5 LSB, and the worst code error (fitted offset -4.17 LSB) sits at the midscale
+transition. The miss is on the pending list. A planted offset that does not move with the common
+mode would need a threshold shift of one input device, which the kit's device subcircuits take
+only through their mismatch parameters. On the schematic (commit 10b6d9f) the two plants gave
+codes 0 and 31, with code errors of 0.29 and 0.50 LSB.
 
 ### Simulation time
 
