@@ -51,7 +51,8 @@ ngspice's own. A current into a capacitor keeps the node continuous when the gua
 a voltage source there stopped a run at reltol 1e-4 with "timestep too small" at the first
 strobe. The guard draws nothing from the converter's supplies, so power is unchanged. The
 comparator alone, with the guard at 2 GHz, decided ±0.25 mV correctly at every common mode at
-tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so the benches use 2.5 GHz.
+tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so the benches use 2.5 GHz. A cheaper
+guard was tried and not taken (below).
 
 The step is not the only error. With a guard over the whole conversion at reltol 1e-3,
 convert_dc at tt gave 135, 250 and 838 where reltol 3e-4 and trtol 1 gave 136, 249 and 839, for
@@ -64,3 +65,128 @@ convert_main's codes moved by up to 2 LSB.
 
 For the trim search, on two mismatch samples at tt, the search with this guard at reltol 3e-4
 gave the same codes and offsets as the same search at reltol 1e-4 and trtol 1.
+
+## A cheaper guard, tried and not taken
+
+With the guard at 2.5 GHz, a whole conversion still cost 59 s of CPU at tt and 81 s at ss_cold,
+and a comp_trim sample 95 s (`signoff sim`, one corner at a time, on commit 01bb9bb). In the
+first conversion of convert_main at tt, 45% of the accepted time points fell in strobes and 38% in
+the rest of the conversion, and the error control rejected 28% of all time points. Two things
+cost more than they had to:
+
+- The guard stayed on for the whole strobe. Once one comparator output has risen, the decision
+  cannot change, but clkc stays high through the clock generator's loop for about half the strobe.
+- Outside the guard the truncation tolerance (trtol times reltol) was 2.1e-3, a third of
+  ngspice's own 7e-3, only because reltol is held at 3e-4 for the top plates.
+
+So we tried a guard that ramps on with clkc between 3/8 and 5/8 of vdd and off by the same ramp
+on either comparator output, in decks at trtol 14 (a truncation tolerance of 4.2e-3). The ramp
+replaced a step at vdd/2, which cost about 4% more Newton iterations.
+
+The guard's step goes as the square root of trtol times reltol, divided by its frequency, because
+the tolerance on the guard node grows with the guard's own current. At trtol 14 and 3.54 GHz the
+median step in the strobes was 33 ps, against 36 ps at trtol 7 and 2.5 GHz. The benches take the
+step that 2 GHz gave at trtol 7, the lowest frequency at which the comparator alone resolved
+±0.25 mV at every corner, so the candidate ran at 2 GHz times the square root of 14/7, which is
+2.83 GHz. While the comparator decided, the step was 30 to 60 ps.
+
+This scaling has a limit. At trtol 23 (ngspice's own 7e-3) and 4.53 GHz the code was right, but
+every strobe ran in steps of 150 to 300 ps. The sine's period (220 ps) was shorter than the steps
+that led into the strobe, so the error control never saw it. At trtol 14 the steps before a
+strobe are about 120 ps, against a period of 350 ps.
+
+The candidates below ran on the first conversion of convert_main at tt (files of commit 01bb9bb,
+in /tmp, one change at a time unless listed). CPU on this shared machine varied by 20% between
+identical runs (58 and 71 s for the settings of 01bb9bb), so Newton iterations are the measure.
+
+| Settings | Newton iterations | Time points (rejected) | CPU | Code |
+|---|---|---|---|---|
+| As on 01bb9bb: reltol 3e-4, trtol 7, 2.5 GHz | 11,947 | 2,645 (746) | 58 to 71 s | 46 |
+| bypass=1 | stopped unfinished | | over 312 s | none |
+| vntol 10 µV | 11,940 | 2,690 (757) | 63 s | 46 |
+| abstol 100 pA | 11,446 | 2,537 (730) | 69 s | 46 |
+| chgtol 1e-13 | 12,159 | 2,225 (717) | 68 s | 256, 14 strobes |
+| method=gear | 15,969 | 3,843 (1,153) | 91 s | 46 |
+| itl4=30 | 11,947 | 2,645 (746) | 76 s | 46 |
+| Guard at 2 GHz | 11,196 | 2,427 (681) | 70 s | 46 |
+| A second guard node in quadrature | 11,947 | 2,645 (746) | 78 s | 46 |
+| Gate ramped on clkc | 11,508 | 2,521 (722) | 63 s | 46 |
+| Gate ramped, off once decided | 11,043 | 2,420 (675) | 68 s | 46 |
+| trtol 14, 3.54 GHz | 10,736 | 2,315 (661) | 70 s | 46 |
+| trtol 14, 3.54 GHz, off once decided | 9,225 | 1,927 (530) | 66 s | 46 |
+| The same with abstol 100 pA | 9,123 | 1,912 (530) | 81 s | 46 |
+| 2 GHz, off once decided, abstol 100 pA | 10,177 | 2,162 (585) | 67 s | 46 |
+| trtol 14, 2.83 GHz, off once decided, abstol 100 pA | 8,254 | 1,632 (452) | 52 s | 46 |
+| trtol 14, 2.83 GHz, off once decided (the candidate) | 8,444 | 1,672 (471) | 53 s | 46 |
+| trtol 23, 4.53 GHz, off once decided | 6,121 | 1,056 (251) | 48 s | 46, guard not holding |
+| The same with abstol 100 pA | 6,278 | 1,140 (293) | 47 s | 46, guard not holding |
+
+ngspice here runs with device bypass off (bypass=0 gave the counts of the first row). With
+bypass on, the first conversion had not finished after 312 s of CPU and was stopped. vntol and
+itl4 changed nothing, so no node near ground sets the iteration count and every rejected time
+point was rejected by the error control, not by Newton. The quadrature node changed nothing,
+because the guard's limit on the step does not depend on its phase. chgtol 1e-13 let the clock
+generator's edges run so coarsely that strobes were added and the code was wrong. Gear took a
+third more iterations. abstol 100 pA moved the count by -4 to +3% and was left out.
+
+For the trim search (comp_trim at tt, files of commit 01bb9bb), `.option noopiter` gave the same
+figures in 99.6 s against 94.7 s, inside the machine's spread. Counted on one decision, the
+operating point takes 228 Newton iterations without it and 127 with it, and all 2,164 node
+voltages and currents of the two agree to eleven digits, because the direct attempt fails after
+100 iterations and gmin stepping then starts afresh. A 5 ns print step instead of 1 ns saved
+nothing at trtol 7 (94.6 s), but at trtol 14 it brought a sample from 81 s to 72 s (commit
+f3968a3), because the 1 ns print step had capped the steps of the tracking phase. The trim search
+now sets noopiter, and keeps its 1 ns print step with the guard of 01bb9bb. With both changes
+and the candidate guard a decision at tt took 1,182 Newton iterations against 1,615.
+
+## Results of the candidate
+
+Before is commit 01bb9bb, after is commit f3968a3 (convert_main) and 3a72e9e (convert_dc and
+comp_trim), each run with `signoff sim` at one corner. The two sets ran half an hour apart on the
+shared machine, the later one under about twice the load average, which raises the CPU time of
+every iteration. So the pairs marked "together" ran at the same time in /tmp, from the same decks.
+
+| Bench, corner | Codes, trim | Newton iterations | CPU per conversion or sample |
+|---|---|---|---|
+| convert_main tt | 46 357 624 935, both | 45,689 → 34,300 | 59.2 → 54.6 s |
+| convert_main tt, together | the same | the same | 67.7 → 49.4 s |
+| convert_main ss_cold | 47 357 623 934, both | 56,932 → 38,240 | 80.5 → 58.1 s |
+| convert_main ff_hot | 45 357 625 937, both | 41,530 → 29,735 | 60.6 → 47.5 s |
+| convert_dc tt | 17 137 251 377 516 679 844 1017, trim code 14, both | | 56.6 → 42.6 s, trim search 38.4 → 26.2 s |
+| convert_dc ss_cold, together | 18 138 252 378 516 679 843 1016 → 18 138 252 377 516 679 843 1016, trim code 13, both | | 84.7 → 57.6 s, trim search 107.8 → 89.0 s |
+| comp_trim tt | code 14, offsets 3.875, 0.425, -2.325, -4.263 and -4.638 mV, both | | 94.7 → 70.4 s |
+| comp_trim tt, together | the same | | 88.4 → 65.2 s |
+| comp_trim ss_cold, in /tmp one after the other | code 13, offsets 5.750, 0.200, -2.550, -4.863 and -5.613 mV, both | | 158.5 → 99.1 s |
+
+One decision moved. In convert_dc at ss_cold, run together from the decks of commits 01bb9bb and
+3a72e9e, the input at -0.31 V gave 378 before and 377 after, and code_error_lsb read 0.539 against
+0.502. A reference at reltol 1e-4 and trtol 1 (guard of 01bb9bb, first four conversions, in
+/tmp) gave 378, so the new settings lose that decision. The whole job there took 9.2 CPU-minutes
+against 14.8.
+
+Variants on the first four conversions of that deck at ss_cold (in /tmp) show that conversions 3
+and 4 there move with small changes of the guard:
+
+| Settings | Codes |
+|---|---|
+| Reference: reltol 1e-4, trtol 1, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
+| 01bb9bb: trtol 7, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
+| trtol 14, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
+| trtol 14, 2.83 GHz, ramped gate over whole strobes | 18 138 251 377 |
+| trtol 14, 3.54 GHz, ramped gate, off once decided | 18 138 251 377 |
+| trtol 14, 2.83 GHz, ramped gate, off once decided (3a72e9e, whole deck) | 18 138 252 377 |
+
+So at ss_cold those two inputs sit close to a threshold, and the ramped gate at 2.83 GHz loses
+one or both of them at trtol 14. trtol 14 with the guard of 01bb9bb kept the reference's codes on
+this deck but was not run on the other benches. So the guard of 01bb9bb stays as it was, at
+trtol 7, and only noopiter went into the trim search. The job limit of 10 CPU-minutes is still
+missed by convert_dc at ss_cold, and the pending list says so.
+
+The trim offsets agree to the microvolt. The timing figures moved, because the clock generator's
+edges are now solved to the looser truncation tolerance: last_bit_ns by 1.1 to 1.4% (85.84 to
+86.79 ns at tt), capture_ns by up to 7% (0.728 to 0.772 ns at tt) and hold_margin_ns by up to 2%.
+None of them is near its limit.
+
+dac_settle also carries the guard, at reltol 1e-4. Run together at tt on commits 01bb9bb and
+3a72e9e, it gave codes 669 and 357 both times and residual_lsb 0.105 and 0.104, with every strobe's
+residual within 0.003 LSB.
