@@ -50,15 +50,16 @@ cdrdy drdy 0 10f
 + v(xadc.xcore.clkc) v(xadc.xcore.xclk_busy) v(xadc.xcore.xclk_u1) v(xadc.xcore.xclk_u2)
 + v(xadc.xcore.xclk_u9) v(xadc.xcore.xclk_u10) i(vsupply) i(vrefsrc)
 
-* step guard: from each sampling edge and while the comparator is strobed, a sine on a node of
-* its own holds the time step near 30 ps, so that no step runs through a latch's regeneration
-* (doc/notes/benches-step-guard.md; the frequency and reltol are GUARD_HZ and RELTOL in dsar/spice.py)
+* step guard: from each sampling edge, and while the comparator is strobed and undecided, a sine
+* on a node of its own holds the time step near 40 ps, so that no step runs through a latch's
+* regeneration (doc/notes/benches-step-guard.md; the frequency, trtol and reltol are GUARD_HZ,
+* GUARD_TRTOL and RELTOL in dsar/spice.py)
 vsampling sampling 0 pulse(0 1 249.5n 0.1n 0.1n 2n 500n)
-bguard 0 guard i = (v(sampling) + (v(xadc.xcore.clkc) > {vdd/2})) * 1m * sin(1.5708e+10 * time)
+bguard 0 guard i = (v(sampling) + min(max(4 * v(xadc.xcore.clkc) / {vdd} - 1.5, 0), 1) * (1 - min(max(4 * v(xadc.xcore.outp) / {vdd} - 1.5, 0), 1)) * (1 - min(max(4 * v(xadc.xcore.outn) / {vdd} - 1.5, 0), 1))) * 1m * sin(1.77715e+10 * time)
 cguard guard 0 1p
 rguard guard 0 100k
 
-.option klu reltol=3e-4
+.option klu reltol=3e-4 trtol=14
 .tran 5n 2010n
 .control
 set num_threads=1

@@ -71,29 +71,51 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
 
 # Step guard. While the comparator's latch is still near balance, ngspice's error control lets
 # its step grow to a few tenths of a nanosecond, and one such step through the regeneration can
-# flip a decision or step over a whole strobe. At each sampling edge and while the comparator is
-# strobed, a sine on a node of its own, which nothing else touches, holds the step near 30 ps;
-# elsewhere the truncation tolerance is ngspice's own. Reltol stays at 3e-4, because at 1e-3 the
-# top plates are solved only to about 0.3 mV and codes near a transition moved by one LSB
-# (doc/notes/benches-step-guard.md).
+# flip a decision or step over a whole strobe. At each sampling edge, and while the comparator is
+# strobed and neither output has risen, a sine on a node of its own, which nothing else touches,
+# holds the step near 40 ps. Reltol stays at 3e-4, because at 1e-3 the top plates are solved only
+# to about 0.3 mV and codes near a transition moved by one LSB.
+#
+# The guard's step goes as sqrt(trtol * reltol) over its frequency. Decks with the guard run at
+# trtol 14, so outside the guard the truncation tolerance (trtol times reltol) is 4.2e-3, still
+# below ngspice's own 7e-3. The frequency is scaled to give the step that 2 GHz gave at trtol 7,
+# the lowest frequency at which the comparator alone resolved 0.25 mV at every corner. The sine's
+# period must stay longer than the steps that lead into a strobe, or the error control never sees
+# it (doc/notes/benches-step-guard.md).
 RELTOL = 3e-4
-GUARD_HZ = 2.5e9
+GUARD_TRTOL = 14
+GUARD_HZ = 2e9 * math.sqrt(GUARD_TRTOL / 7)
+
+
+def high(node):
+    """0 below 3/8 of vdd and 1 above 5/8, linear between.
+
+    A step at vdd/2 made the Newton iterations at every edge of the node fail more often.
+    """
+    return f"min(max(4 * v({node}) / {{vdd}} - 1.5, 0), 1)"
+
+
+def undecided_strobe(core):
+    """1 while the comparator of the core instance core is strobed and neither output has risen."""
+    return f"{high(core + '.clkc')} * (1 - {high(core + '.outp')}) * (1 - {high(core + '.outn')})"
 
 
 def step_guard(active):
-    """A sine that holds the time step short while the expression active is 1.
+    """A sine that holds the time step short while the expression active is 1, with the trtol
+    that its frequency was chosen for.
 
     It is a current into a capacitor, so that the node stays continuous when active switches.
     """
-    return (f"bguard 0 guard i = {active} * 1m * sin({2 * math.pi * GUARD_HZ:.6g} * time)\n"
+    return (f".option trtol={GUARD_TRTOL}\n"
+            f"bguard 0 guard i = {active} * 1m * sin({2 * math.pi * GUARD_HZ:.6g} * time)\n"
             "cguard guard 0 1p\nrguard guard 0 100k\n")
 
 
 def converter_guard(core="xadc.xcore"):
     """The step guard of a converter deck: 2.5 ns from each sampling edge of the 2 MHz clock, and
-    every strobe of the core instance core."""
+    every strobe of the core instance core until the comparator has decided."""
     return ("vsampling sampling 0 pulse(0 1 249.5n 0.1n 0.1n 2n 500n)\n"
-            + step_guard(f"(v(sampling) + (v({core}.clkc) > {{vdd/2}}))"))
+            + step_guard(f"(v(sampling) + {undecided_strobe(core)})"))
 
 
 def run(env, name, body, saves, stop_ns, step_ns=5, reltol=RELTOL):

@@ -39,7 +39,7 @@ def bench_body(env):
     lines.append("vrsthigh rsthigh 0 {vdd}")
     # the step guard covers the sampling edge and the strobe, where the decision is made
     lines.append(f"vsampling sampling 0 pulse(0 1 {TRACK_NS - 0.5:g}n 0.1n 0.1n 2n 1)")
-    lines.append(spice.step_guard("(v(sampling) + (v(xcore.clkc) > {vdd/2}))"))
+    lines.append(spice.step_guard(f"(v(sampling) + {spice.undecided_strobe('xcore')})"))
     lines.append(spice.front_end("rsthigh", "eoc"))
     return "\n".join(lines)
 
