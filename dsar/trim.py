@@ -85,7 +85,7 @@ class ComparatorBench:
             self._set_code(code)
         self.session.alter("vinpsrc", 0.6 + vin / 2)
         self.session.alter("vinnsrc", 0.6 - vin / 2)
-        waves = self.session.tran(1, self.stop_ns)
+        waves = self.session.tran(5, self.stop_ns)
         self.decisions += 1
 
         vdd = self.env["vdd"]

@@ -156,13 +156,16 @@ sides. The range is not symmetric about code 16, because code 31 is only 15 code
 
 ### Simulation time
 
-The benches run at ngspice's own tolerances, with a step guard that holds the time step near
-30 ps while the converter converts (doc/notes/benches-step-guard.md). The first landing ran at
-reltol 3e-4 and trtol 1. On the same four conversions at tt, ss_cold and ff_hot the guard gives
-the same codes as that setting and as a reference at reltol 1e-5, in about half the Newton
-iterations. A run starts with clks low, so the bootstrap capacitors start charged and no
-conversion is spent on warming up (doc/notes/bootstrap-first-conversion.md). The trim search
-runs in one ngspice process, one short transient for each decision.
+The benches run at reltol 3e-4 and trtol 14, with a step guard that holds the time step near
+40 ps at each sampling edge and while the comparator decides (doc/notes/benches-step-guard.md).
+The first landing ran at reltol 3e-4 and trtol 1. On the same four conversions at tt, ss_cold and
+ff_hot, the guard's first version (2.5 GHz at trtol 7, over whole strobes) gave the same codes as
+that setting and as a reference at reltol 1e-5, in about half the Newton iterations. On the
+circuits of commit 01bb9bb, the present guard gives the same codes as the first version at all
+three corners, in a quarter to a third fewer iterations again. A run starts with clks low, so the
+bootstrap capacitors start charged and no conversion is spent on warming up
+(doc/notes/bootstrap-first-conversion.md). The trim search runs in one ngspice process, one short
+transient for each decision.
 
 Measured in the CI run above, in which the eight cores were shared with two other designers'
 simulations for most of the run:

@@ -46,12 +46,13 @@ failed the same way at ngspice's own tolerances, because each has a fast event a
 
 At each sampling edge (from 0.5 ns before it to 1.5 ns after) and while the comparator is strobed,
 the benches drive a sine current into a capacitor on a node of its own, connected to nothing
-else, so the error control holds the step near 30 ps. Elsewhere the truncation tolerance is
+else, so the error control holds the step near 30 ps. Elsewhere the truncation tolerance was
 ngspice's own. A current into a capacitor keeps the node continuous when the guard switches on;
 a voltage source there stopped a run at reltol 1e-4 with "timestep too small" at the first
 strobe. The guard draws nothing from the converter's supplies, so power is unchanged. The
 comparator alone, with the guard at 2 GHz, decided ±0.25 mV correctly at every common mode at
-tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so the benches use 2.5 GHz.
+tt, ss_cold and ff_hot, and failed at 1.5 GHz at ss_cold, so the benches used 2.5 GHz. They now
+run at trtol 14 with the guard at 2.83 GHz, off once the comparator has decided (below).
 
 The step is not the only error. With a guard over the whole conversion at reltol 1e-3,
 convert_dc at tt gave 135, 250 and 838 where reltol 3e-4 and trtol 1 gave 136, 249 and 839, for
@@ -64,3 +65,73 @@ convert_main's codes moved by up to 2 LSB.
 
 For the trim search, on two mismatch samples at tt, the search with this guard at reltol 3e-4
 gave the same codes and offsets as the same search at reltol 1e-4 and trtol 1.
+
+## A cheaper guard
+
+With the guard at 2.5 GHz, a whole conversion still cost 59 s of CPU at tt and 81 s at ss_cold,
+and a comp_trim sample 95 s (`signoff sim`, one corner at a time, on commit 01bb9bb). In the
+first conversion of convert_main at tt, 45% of the accepted time points fell in strobes and 38% in
+the rest of the conversion, and the error control rejected 28% of all time points. Two things
+cost more than they had to:
+
+- The guard stayed on for the whole strobe. Once one comparator output has risen, the decision
+  cannot change, but clkc stays high through the clock generator's loop for about half the strobe.
+- Outside the guard the truncation tolerance (trtol times reltol) was 2.1e-3, a third of
+  ngspice's own 7e-3, only because reltol is held at 3e-4 for the top plates.
+
+So the guard now ramps on with clkc between 3/8 and 5/8 of vdd and off by the same ramp on either
+comparator output, and the decks with the guard run at trtol 14 (a truncation tolerance of
+4.2e-3). The ramp replaced a step at vdd/2, which cost about 4% more Newton iterations.
+
+The guard's step goes as the square root of trtol times reltol, divided by its frequency, because
+the tolerance on the guard node grows with the guard's own current. At trtol 14 and 3.54 GHz the
+median step in the strobes was 33 ps, against 36 ps at trtol 7 and 2.5 GHz. The benches take the
+step that 2 GHz gave at trtol 7, the lowest frequency at which the comparator alone resolved
+±0.25 mV at every corner, so they run at 2 GHz times the square root of 14/7, which is 2.83 GHz.
+While the comparator decides, the step is now 30 to 60 ps.
+
+This scaling has a limit. At trtol 23 (ngspice's own 7e-3) and 4.53 GHz the code was right, but
+every strobe ran in steps of 150 to 300 ps. The sine's period (220 ps) was shorter than the steps
+that led into the strobe, so the error control never saw it. At trtol 14 the steps before a
+strobe are about 120 ps, against a period of 350 ps.
+
+The candidates below ran on the first conversion of convert_main at tt (files of commit 01bb9bb,
+in /tmp, one change at a time unless listed). CPU on this shared machine varied by 20% between
+identical runs (58 and 71 s for the settings of 01bb9bb), so Newton iterations are the measure.
+
+| Settings | Newton iterations | Time points (rejected) | CPU | Code |
+|---|---|---|---|---|
+| As on 01bb9bb: reltol 3e-4, trtol 7, 2.5 GHz | 11,947 | 2,645 (746) | 58 to 71 s | 46 |
+| bypass=1 | stopped unfinished | | over 312 s | none |
+| vntol 10 µV | 11,940 | 2,690 (757) | 63 s | 46 |
+| abstol 100 pA | 11,446 | 2,537 (730) | 69 s | 46 |
+| chgtol 1e-13 | 12,159 | 2,225 (717) | 68 s | 256, 14 strobes |
+| method=gear | 15,969 | 3,843 (1,153) | 91 s | 46 |
+| itl4=30 | 11,947 | 2,645 (746) | 76 s | 46 |
+| Guard at 2 GHz | 11,196 | 2,427 (681) | 70 s | 46 |
+| A second guard node in quadrature | 11,947 | 2,645 (746) | 78 s | 46 |
+| Gate ramped on clkc | 11,508 | 2,521 (722) | 63 s | 46 |
+| Gate ramped, off once decided | 11,043 | 2,420 (675) | 68 s | 46 |
+| trtol 14, 3.54 GHz | 10,736 | 2,315 (661) | 70 s | 46 |
+| trtol 14, 3.54 GHz, off once decided | 9,225 | 1,927 (530) | 66 s | 46 |
+| The same with abstol 100 pA | 9,123 | 1,912 (530) | 81 s | 46 |
+| 2 GHz, off once decided, abstol 100 pA | 10,177 | 2,162 (585) | 67 s | 46 |
+| trtol 14, 2.83 GHz, off once decided, abstol 100 pA | 8,254 | 1,632 (452) | 52 s | 46 |
+| trtol 14, 2.83 GHz, off once decided (chosen) | 8,444 | 1,672 (471) | 53 s | 46 |
+| trtol 23, 4.53 GHz, off once decided | 6,121 | 1,056 (251) | 48 s | 46, guard not holding |
+| The same with abstol 100 pA | 6,278 | 1,140 (293) | 47 s | 46, guard not holding |
+
+ngspice here runs with device bypass off (bypass=0 gave the counts of the first row). With
+bypass on, the first conversion had not finished after 312 s of CPU and was stopped. vntol and
+itl4 changed nothing, so no node near ground sets the iteration count and every rejected time
+point was rejected by the error control, not by Newton. The quadrature node changed nothing,
+because the guard's limit on the step does not depend on its phase. chgtol 1e-13 let the clock
+generator's edges run so coarsely that strobes were added and the code was wrong. Gear took a
+third more iterations. abstol 100 pA saved 1 to 4% and was left out.
+
+For the trim search, `.option noopiter` gave the same figures in 99.6 s against 94.7 s. The
+operating point takes 228 of a decision's 1,615 Newton iterations (`rusage` on one decision at
+tt). A 5 ns print step instead of 1 ns saved nothing at trtol 7, but at trtol 14 it brought a
+sample from 81 s to 72 s, because the 1 ns print step had capped the steps of the tracking phase.
+So the trim search now runs its transients with a 5 ns print step, as the converter decks do.
+
