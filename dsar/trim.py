@@ -18,7 +18,9 @@ TRIM_STEP = 1.6e-3
 TRACK_NS = 100.0
 # the strobe at the lower common modes waits until the grounded bits have settled
 LATE_STROBE_NS = 20.0
-OPTIONS = f"klu reltol={spice.RELTOL:g}"
+# The direct Newton attempt at each decision's operating point fails after 100 iterations, and
+# gmin stepping then starts afresh, so noopiter skips the attempt and finds the same point.
+OPTIONS = f"klu reltol={spice.RELTOL:g} noopiter"
 SAVES = ["v(clks)", "v(xcore.outp)", "v(xcore.outn)", "v(topp)", "v(topn)"]
 
 
