@@ -127,11 +127,40 @@ itl4 changed nothing, so no node near ground sets the iteration count and every 
 point was rejected by the error control, not by Newton. The quadrature node changed nothing,
 because the guard's limit on the step does not depend on its phase. chgtol 1e-13 let the clock
 generator's edges run so coarsely that strobes were added and the code was wrong. Gear took a
-third more iterations. abstol 100 pA saved 1 to 4% and was left out.
+third more iterations. abstol 100 pA moved the count by -4 to +3% and was left out.
 
-For the trim search, `.option noopiter` gave the same figures in 99.6 s against 94.7 s. The
-operating point takes 228 of a decision's 1,615 Newton iterations (`rusage` on one decision at
-tt). A 5 ns print step instead of 1 ns saved nothing at trtol 7, but at trtol 14 it brought a
-sample from 81 s to 72 s, because the 1 ns print step had capped the steps of the tracking phase.
-So the trim search now runs its transients with a 5 ns print step, as the converter decks do.
+For the trim search (comp_trim at tt, files of commit 01bb9bb), `.option noopiter` gave the same
+figures in 99.6 s against 94.7 s, inside the machine's spread. Counted on one decision, the
+operating point takes 228 Newton iterations without it and 127 with it, and all 2,164 node
+voltages and currents of the two agree to eleven digits, because the direct attempt fails after
+100 iterations and gmin stepping then starts afresh. A 5 ns print step instead of 1 ns saved
+nothing at trtol 7 (94.6 s), but at trtol 14 it brought a sample from 81 s to 72 s (commit
+f3968a3), because the 1 ns print step had capped the steps of the tracking phase. So the trim
+search now sets noopiter and runs its transients with a 5 ns print step, as the converter decks
+do. A decision at tt then takes 1,182 Newton iterations against 1,615.
 
+## Results
+
+Before is commit 01bb9bb, after is commit f3968a3 (convert_main) and 3a72e9e (convert_dc and
+comp_trim), each run with `signoff sim` at one corner. The two sets ran half an hour apart on the
+shared machine, the later one under about twice the load average, which raises the CPU time of
+every iteration. So the pairs marked "together" ran at the same time in /tmp, from the same decks.
+
+| Bench, corner | Codes, trim | Newton iterations | CPU per conversion or sample |
+|---|---|---|---|
+| convert_main tt | 46 357 624 935, both | 45,689 → 34,300 | 59.2 → 54.6 s |
+| convert_main tt, together | the same | the same | 67.7 → 49.4 s |
+| convert_main ss_cold | 47 357 623 934, both | 56,932 → 38,240 | 80.5 → 58.1 s |
+| convert_main ff_hot | 45 357 625 937, both | 41,530 → 29,735 | 60.6 → 47.5 s |
+| convert_dc tt | 17 137 251 377 516 679 844 1017, trim code 14, both | | 56.6 → 42.6 s, trim search 38.4 → 26.2 s |
+| comp_trim tt | code 14, offsets 3.875, 0.425, -2.325, -4.263 and -4.638 mV, both | | 94.7 → 70.4 s |
+| comp_trim tt, together | the same | | 88.4 → 65.2 s |
+
+The trim offsets agree to the microvolt. The timing figures moved, because the clock generator's
+edges are now solved to the looser truncation tolerance: last_bit_ns by 1.1 to 1.4% (85.84 to
+86.79 ns at tt), capture_ns by up to 7% (0.728 to 0.772 ns at tt) and hold_margin_ns by up to 2%.
+None of them is near its limit.
+
+dac_settle also carries the guard, at reltol 1e-4. Run together at tt on commits 01bb9bb and
+3a72e9e, it gave codes 669 and 357 both times and residual_lsb 0.105 and 0.104, with every strobe's
+residual within 0.003 LSB.
