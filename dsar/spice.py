@@ -79,7 +79,7 @@ def staircase(levels, period=500e-9, start=0.0, edge=10e-9, first_change=10e-9):
 # The guard's step goes as sqrt(trtol * reltol) over its frequency. Decks with the guard run at
 # trtol 14, so outside the guard the truncation tolerance (trtol times reltol) is 4.2e-3, still
 # below ngspice's own 7e-3. The frequency is scaled to give the step that 2 GHz gave at trtol 7,
-# the lowest frequency at which the comparator alone resolved 0.25 mV at every corner. The sine's
+# the lowest frequency at which the comparator alone resolved ±0.25 mV at every corner. The sine's
 # period must stay longer than the steps that lead into a strobe, or the error control never sees
 # it (doc/notes/benches-step-guard.md).
 RELTOL = 3e-4

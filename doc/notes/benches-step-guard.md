@@ -153,8 +153,23 @@ every iteration. So the pairs marked "together" ran at the same time in /tmp, fr
 | convert_main ss_cold | 47 357 623 934, both | 56,932 → 38,240 | 80.5 → 58.1 s |
 | convert_main ff_hot | 45 357 625 937, both | 41,530 → 29,735 | 60.6 → 47.5 s |
 | convert_dc tt | 17 137 251 377 516 679 844 1017, trim code 14, both | | 56.6 → 42.6 s, trim search 38.4 → 26.2 s |
+| convert_dc ss_cold, together | 18 138 252 378 516 679 843 1016 → 18 138 252 377 516 679 843 1016, trim code 13, both | | 84.7 → 57.6 s, trim search 107.8 → 89.0 s |
 | comp_trim tt | code 14, offsets 3.875, 0.425, -2.325, -4.263 and -4.638 mV, both | | 94.7 → 70.4 s |
 | comp_trim tt, together | the same | | 88.4 → 65.2 s |
+| comp_trim ss_cold, in /tmp one after the other | code 13, offsets 5.750, 0.200, -2.550, -4.863 and -5.613 mV, both | | 158.5 → 99.1 s |
+
+One decision moved. In convert_dc at ss_cold, run together from the decks of commits 01bb9bb and
+3a72e9e, the input at -0.31 V gave 378 before and 377 after, and code_error_lsb read 0.539 against
+0.502. Since the tolerances alone moved it, one of that conversion's decisions must have been
+close to its threshold at ss_cold. Which code a tighter reference would give was not run. The
+whole job there took 9.2 CPU-minutes against 14.8.
+
+Variants on the first four conversions of that deck at ss_cold (in /tmp) show where the move comes
+from. With the guard of 01bb9bb (2.5 GHz over whole strobes, so a step 1.4 times as long at trtol
+14) and trtol 14, the codes were those of 01bb9bb (18 138 252 378). With trtol 14, 3.54 GHz and the
+guard off once decided, conversion 3 moved as well (18 138 251 377). So on this deck the coarser
+steps matter at the end of the strobe, where the register and the DAC drivers start the next bit,
+more than in the decision itself.
 
 The trim offsets agree to the microvolt. The timing figures moved, because the clock generator's
 edges are now solved to the looser truncation tolerance: last_bit_ns by 1.1 to 1.4% (85.84 to
