@@ -164,12 +164,19 @@ One decision moved. In convert_dc at ss_cold, run together from the decks of com
 close to its threshold at ss_cold. Which code a tighter reference would give was not run. The
 whole job there took 9.2 CPU-minutes against 14.8.
 
-Variants on the first four conversions of that deck at ss_cold (in /tmp) show where the move comes
-from. With the guard of 01bb9bb (2.5 GHz over whole strobes, so a step 1.4 times as long at trtol
-14) and trtol 14, the codes were those of 01bb9bb (18 138 252 378). With trtol 14, 3.54 GHz and the
-guard off once decided, conversion 3 moved as well (18 138 251 377). So on this deck the coarser
-steps matter at the end of the strobe, where the register and the DAC drivers start the next bit,
-more than in the decision itself.
+Variants on the first four conversions of that deck at ss_cold (in /tmp) show that conversions 3
+and 4 there move with small changes of the guard:
+
+| Settings | Codes |
+|---|---|
+| 01bb9bb: trtol 7, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
+| trtol 14, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
+| trtol 14, 2.83 GHz, ramped gate over whole strobes | 18 138 251 377 |
+| trtol 14, 3.54 GHz, ramped gate, off once decided | 18 138 251 377 |
+| trtol 14, 2.83 GHz, ramped gate, off once decided (3a72e9e, whole deck) | 18 138 252 377 |
+
+So at ss_cold those two inputs sit within the simulator's tolerance of a threshold, and matching
+the codes of 01bb9bb there does not tell which settings are right.
 
 The trim offsets agree to the microvolt. The timing figures moved, because the clock generator's
 edges are now solved to the looser truncation tolerance: last_bit_ns by 1.1 to 1.4% (85.84 to
