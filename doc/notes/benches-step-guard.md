@@ -160,23 +160,26 @@ every iteration. So the pairs marked "together" ran at the same time in /tmp, fr
 
 One decision moved. In convert_dc at ss_cold, run together from the decks of commits 01bb9bb and
 3a72e9e, the input at -0.31 V gave 378 before and 377 after, and code_error_lsb read 0.539 against
-0.502. Since the tolerances alone moved it, one of that conversion's decisions must have been
-close to its threshold at ss_cold. Which code a tighter reference would give was not run. The
-whole job there took 9.2 CPU-minutes against 14.8.
+0.502. A reference at reltol 1e-4 and trtol 1 (guard of 01bb9bb, first four conversions, in
+/tmp) gave 378, so the new settings lose that decision. The whole job there took 9.2 CPU-minutes
+against 14.8.
 
 Variants on the first four conversions of that deck at ss_cold (in /tmp) show that conversions 3
 and 4 there move with small changes of the guard:
 
 | Settings | Codes |
 |---|---|
+| Reference: reltol 1e-4, trtol 1, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
 | 01bb9bb: trtol 7, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
 | trtol 14, 2.5 GHz, step gate over whole strobes | 18 138 252 378 |
 | trtol 14, 2.83 GHz, ramped gate over whole strobes | 18 138 251 377 |
 | trtol 14, 3.54 GHz, ramped gate, off once decided | 18 138 251 377 |
 | trtol 14, 2.83 GHz, ramped gate, off once decided (3a72e9e, whole deck) | 18 138 252 377 |
 
-So at ss_cold those two inputs sit within the simulator's tolerance of a threshold, and matching
-the codes of 01bb9bb there does not tell which settings are right.
+So at ss_cold those two inputs sit close to a threshold, and the ramped gate at 2.83 GHz loses
+one or both of them at trtol 14. trtol 14 with the guard of 01bb9bb kept the reference's codes on
+this deck but was not run on the other benches. Until one of these variants passes every deck
+listed here, the settings of 3a72e9e should not replace those of 01bb9bb for convert_dc at ss_cold.
 
 The trim offsets agree to the microvolt. The timing figures moved, because the clock generator's
 edges are now solved to the looser truncation tolerance: last_bit_ns by 1.1 to 1.4% (85.84 to
