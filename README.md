@@ -161,11 +161,11 @@ The benches run at reltol 3e-4 and trtol 14, with a step guard that holds the ti
 The first landing ran at reltol 3e-4 and trtol 1. On the same four conversions at tt, ss_cold and
 ff_hot, the guard's first version (2.5 GHz at trtol 7, over whole strobes) gave the same codes as
 that setting and as a reference at reltol 1e-5, in about half the Newton iterations. On the
-circuits of commit 01bb9bb, the present guard gives the same codes as the first version at all
-three corners, in a quarter to a third fewer iterations again, and so does convert_dc at tt. At
-ss_cold one of convert_dc's eight codes moved by one LSB (378 to 377), away from a reference at
-reltol 1e-4 and trtol 1. A run starts with clks low, so the
-bootstrap capacitors start charged and no conversion is spent on warming up
+circuits of commit 01bb9bb, the present guard gives the same codes as the first version on
+convert_main at all three corners, in a quarter to a third fewer iterations again, and on
+convert_dc at tt. At ss_cold one of convert_dc's eight codes moved by one LSB (378 to 377), away
+from a reference at reltol 1e-4 and trtol 1. A run starts with clks low, so the bootstrap
+capacitors start charged and no conversion is spent on warming up
 (doc/notes/bootstrap-first-conversion.md). The trim search runs in one ngspice process, one short
 transient for each decision.
 
