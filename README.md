@@ -27,23 +27,23 @@ one ln 2 less settling for each later bit.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, the SAR
-register on the kit's cell transistors), and none from the model, which is not written yet.
-signoff/sar_adc.toml now simulates the extracted core instead, and the figures of the whole
-converter on it that have been run so far are in the core layout section below. Unless a row says otherwise, the figures are from the CI
-run of commit 65e8b86 (`.ci/run` on a clean clone, `signoff run signoff/sar_adc.toml`,
-2026-12-25), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C,
-high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C).
+The figures below are from the CI run of commit 5b9687b (`.ci/run` on a clean clone,
+2026-12-25), in which every whole-converter bench simulates the extracted core: the comparator,
+decision latch and clock generator drawn by layout/sar_core.py, with the wiring capacitance that
+Magic extracts, and the switches, arrays, drivers and decap from their schematics with estimated
+wire loads. The SAR register runs on the kit's cell transistors. No figure comes from the model,
+which is not written yet. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold
+(ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 105 C, low R and C).
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error, four DC inputs (main_tt, main_corners) | at most 2 LSB | 0.23 LSB | 0.05 LSB | 0.30 LSB | convert_main |
-| Code error, eight DC inputs after trim (dc_linearity) | at most 2 LSB | 1.19 LSB | 0.42 LSB | 0.60 LSB | convert_dc |
-| Last bit after the sampling edge (last_bit) | at most 250 ns | 67.6 ns | 92.6 ns | 52.8 ns | convert_dc |
-| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.083 LSB | 0.052 LSB | 0.150 LSB | dac_settle |
-| Offset after trim, 20 samples (comp_offset) | within ±1.5 mV | -0.75 to +0.95 mV | -0.55 to +0.89 mV | -0.91 to +0.95 mV | comp_trim |
-| Offset sigma before trim, 20 samples (comp_sigma, reported) | none | 3.89 mV | 4.67 mV | 3.66 mV | comp_trim |
-| Power from vdd and vref (power) | at most 65 uW | 55.8 uW | | | model_agree |
+| Code error, four DC inputs (main_tt, main_corners) | at most 2 LSB | 0.14 LSB | 0.30 LSB | 0.18 LSB | convert_main |
+| Code error, eight DC inputs after trim (dc_linearity) | at most 2 LSB | 0.32 LSB | 0.54 LSB | 0.47 LSB | convert_dc |
+| Last bit after the sampling edge (last_bit) | at most 250 ns | 88.0 ns | 122.9 ns | 69.0 ns | convert_dc |
+| DAC residual at every strobe (dac_residual) | at most 0.5 LSB | 0.171 LSB | 0.120 LSB | 0.230 LSB | dac_settle |
+| Offset after trim, 20 samples (comp_offset) | within ±1.5 mV | -0.90 to +1.03 mV | -0.93 to +1.00 mV | -1.03 to +1.00 mV | comp_trim |
+| Offset sigma before trim, 20 samples (comp_sigma, reported) | none | 8.12 mV | 10.14 mV | 7.51 mV | comp_trim |
+| Power from vdd and vref (power) | at most 65 uW | **99.1 uW, missed** | | | model_agree |
 | Model against transistors (model_agree) | at most 1 LSB | not built | | | model_agree |
 | SNDR near Nyquist (sndr, and the stretch rows) | at least 55 dB | not built | | | model_sndr |
 | Logic bench, reset test, flow | | not built | | | sar_bench, sar_flow |
@@ -52,28 +52,45 @@ The project's own rows in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Sampling SNDR, -1 dBFS at 0.94 of Nyquist through both switches onto the arrays (sampling_sndr) | at least 70 dB | 108.3 dB | 96.1 dB | 88.3 dB | sampling |
-| Largest voltage across two terminals of any device of either switch, from power-up, over-range input included (switch_voltage) | at most 1.95 V | 1.84 V | 1.78 V | 1.92 V | switch_stress |
+| Sampling SNDR, -1 dBFS at 0.94 of Nyquist through both switches onto the arrays (sampling_sndr) | at least 70 dB | 106.2 dB | 96.5 dB | 87.5 dB | sampling |
+| Largest voltage across two terminals of any device of either switch, from power-up, over-range input included (switch_voltage) | at most 1.95 V | 1.840 V | 1.762 V | 1.918 V | switch_stress |
+| Held minus source at every sampling edge through both switches (switch_tracking) | at most 2.34 mV | 0.86 mV | 0.84 mV | 0.50 mV | switch_stress |
 
-The 70 dB is the sampling distortion that the SNDR budget allows. The switch is the hand-written
-one of doc/notes/bootstrap_switch-plate-and-discharge.md. The first switch gave 86.5, 86.8 and
-86.7 dB and put 2.92, 2.85 and 2.98 V across its devices.
+The 70 dB is the sampling distortion that the SNDR budget allows. The switch sets its pgate
+latch through a cascoded path while hold is high, so slow clks edges and extra load on pgate or
+the gate no longer leave it open (doc/design_review.rst, S1). The first switch gave 86.5, 86.8
+and 86.7 dB and put 2.92, 2.85 and 2.98 V across its devices.
 
-The comparator's trim is found within about 0.4 mV (the last ramp's step is 0.75 mV), and its
-offset is also read at the lower common modes of later decisions, where the step is 1.7 mV.
-Over the 20 samples of each corner the worst offset there is 2.2 mV at tt, 1.9 mV at ss_cold
-and 2.6 mV at ff_hot, and none moves from the MSB's offset by more than one such step.
+Power misses on the extracted core. It is 84.5 uW from vdd and 14.6 uW from vref, against 55.8 uW
+in the schematic's CI run (commit 65e8b86), because the core's drawn wiring is charged about ten
+times a conversion. The core layout section below has the breakdown.
+
+The offset sigma before trim is about twice the schematic's 3.89, 4.67 and 3.66 mV. The trim
+range still covers every sample (codes 3 to 22). We have not found the cause. The extracted input
+pair is twelve fingers of 3 um, and a deck of one 36 um device against twelve 3 um fingers with
+the kit's mismatch gave the same spread over ten seeds, so the split alone does not explain it.
+The integrating and latch nodes carry 14 fF of wiring against 1 to 2 fF in the schematic, which
+may give the latch's own mismatch more weight at the input. This is open.
+
+The comparator's offset is also read at the lower common modes of later decisions, to 0.5 mV.
+Over the 20 samples of each corner it stays within -1.6 to +5.2 mV at tt, -1.0 to +2.6 mV at
+ss_cold and -3.2 to +6.3 mV at ff_hot, against at most 2.6 mV in the schematic's run. The
+samples with the largest offsets before trim move most, as the trim-extremes plants do. The
+model will take one offset per decision from these figures.
 
 Figures that the benches print for the design review's findings, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Narrowest pulse leaving u10, over the unit delay d | 2.36 | 2.49 | 2.34 | convert_main |
-| Unit delay d | 0.581 ns | 0.797 ns | 0.442 ns | convert_main |
-| First strobe after the sampling edge (t_first) | 2.40 ns | 3.34 ns | 2.02 ns | convert_main |
-| Cmp hold after clkr, capture delay, hold margin | 2.36, 0.70, 1.66 ns | 3.28, 0.98, 2.30 ns | 1.81, 0.58, 1.23 ns | convert_main |
-| Measured full scale (±) | 1.158 V | 1.160 V | 1.155 V | convert_dc |
-| Power shares, vdd and vref | 43.0 and 12.8 uW | | | model_agree |
+| Narrowest pulse leaving u10, over the unit delay d | 3.00 | 3.16 | 2.80 | convert_main |
+| Unit delay d | 0.601 ns | 0.837 ns | 0.464 ns | convert_main |
+| First strobe after the sampling edge (t_first) | 3.98 ns | 5.49 ns | 3.37 ns | convert_main |
+| Cmp hold after clkr, capture delay, hold margin | 3.36, 0.74, 2.63 ns | 4.74, 1.05, 3.69 ns | 2.62, 0.60, 2.02 ns | convert_main |
+| Measured full scale (±) | 1.152 V | 1.155 V | 1.149 V | convert_dc |
+| Offset of the best-fit line | -1.21 LSB | -1.17 LSB | -0.74 LSB | convert_dc |
+
+In the schematic's CI run (commit 65e8b86) d was 0.581, 0.797 and 0.442 ns and the last bit 67.6,
+92.6 and 52.8 ns.
 
 At decision 2, `make decision2` (run at tt on commit d8da770, with the comparator as it is now)
 bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
@@ -180,22 +197,27 @@ The benches run at reltol 3e-4 with ngspice's own truncation tolerance, and a st
 the time step near 30 ps at each sampling edge and while the comparator is strobed
 (doc/notes/benches-step-guard.md). The first landing ran at reltol 3e-4 and trtol 1 throughout.
 On the same four conversions at tt, ss_cold and ff_hot the guard gives the same codes as that
-setting and as a reference at reltol 1e-5, in about half the Newton iterations. A run starts with clks low, so the bootstrap capacitors start charged and no
-conversion is spent on warming up (doc/notes/bootstrap-first-conversion.md). The trim search
-runs in one ngspice process, one short transient for each decision.
+setting and as a reference at reltol 1e-5, in about half the Newton iterations. A run starts
+with clks low, so the bootstrap capacitors start charged and no conversion is spent on warming up
+(doc/notes/bootstrap-first-conversion.md). The trim search runs in one ngspice process, one short
+transient for each decision, and skips ngspice's direct Newton attempt at each operating point,
+which always failed there. A cheaper guard at trtol 14 cut about a quarter of the iterations but
+lost one decision of convert_dc at ss_cold, so it was not taken (same note).
 
-Measured in the CI run above, in which the eight cores were shared with two other designers'
-simulations for most of the run:
+Measured in the CI run above, on eight cores, with the core extracted:
 
 | Figure | tt | ss_cold | ff_hot | Aim |
 |---|---|---|---|---|
-| CPU per whole conversion (convert_dc) | 69 s | 89 s | 59 s | 50 s at tt |
-| CPU per comp_trim sample, mean of 20 (least to most) | 76 s | 92 s | 77 s | 60 s |
-| CPU of convert_dc, trim and eight conversions | 9.8 min | 12.4 min | 8.3 min | 10 min a job |
+| CPU per whole conversion (convert_dc, deck setup included) | 75.5 s | 87.2 s | 63.1 s | 50 s at tt |
+| CPU per comp_trim sample, mean of 20 (least to most) | 101 s (78 to 160 s) | 129 s (94 to 165 s) | 112 s (84 to 163 s) | 60 s |
+| CPU of convert_dc, trim search and eight conversions | 10.7 min | 12.3 min | 8.9 min | 10 min a job |
+| CPU of core_convert | 72 s | 73 s | 69 s | 1 min |
 
-CI took 42 minutes of wall time and 188 CPU-minutes (user and system time of `.ci/run`), against
-an aim of 30 minutes and 150 CPU-minutes. The first landing's CI took 114 minutes. The misses
-are on the pending list.
+CI took 31.9 minutes of wall time and 206 CPU-minutes (user and system time of `.ci/run`),
+against an aim of 30 minutes and 150 CPU-minutes. On a quiet machine a comp_trim sample at tt
+took 70 s, so part of the spread above is the load of the run itself. The schematic's CI run of
+commit 65e8b86 took 42 minutes and 188 CPU-minutes on cores shared with other simulations, and
+the first landing's 114 minutes. The misses are on the pending list.
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
@@ -245,11 +267,11 @@ the extracted core in every whole-converter row.
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 477 devices and 24 ports match |
-| Area (sar_core.area_um2) | 28,293 um2, 454 um by 66 um |
-| Wiring capacitance extracted | 1,432 fF |
+| Area (sar_core.area_um2) | 28,324 um2, 454 um by 66 um |
+| Wiring capacitance extracted | 1,433 fF |
 | Planted fault input_pair_halves_crossed | caught by LVS |
 
-The check figures are from commit f4aa402.
+The check figures are from the CI run of commit 5b9687b.
 
 On the extracted core inp and inn carry 40.2 fF each, intp and intn 14.3 and 14.6 fF, latp and latn
 14.0 and 13.9 fF, and outp and outn 20.3 and 21.6 fF. Before, inp carried 47.4 fF against 42.7 fF
@@ -265,6 +287,10 @@ the cause and the fix. comp_trim on the nominal sample (`signoff sim signoff/sar
 | Offset after trim at 0.6 V common mode | 0.5 mV | 0.5 mV | 1.0 mV |
 | Offset after trim at 0.3, 0.075 and 0.01 V | 1.25, 1.75, 1.75 mV | 1.25, 1.25, 1.25 mV | 1.75, 2.25, 2.25 mV |
 
+With the trim bench stopping on the outputs' difference (commit d13558f) the tt run gave 0.75 mV
+before trim, code 16, 1.0 mV after and the same figures at the lower common modes. Over the 20
+mismatch samples of the CI run the lower common modes spread much wider (results above).
+
 The bench core_convert simulates the extracted core alone, under the same options and step guard
 as the other benches. Its inputs are 0.25 LSB apart at a common mode of 0.6 V on both capacitor
 arrays, with every bottom plate at vref, and sar_logic's kit cells complete the loop. It fails
@@ -272,45 +298,30 @@ unless done follows exactly ten strobes.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Last bit after the sampling edge (core_last_bit) | 94.3 ns | 135.5 ns | 71.9 ns | at most 250 ns |
-| First strobe after the sampling edge | 2.93 ns | 4.11 ns | 2.44 ns | |
+| Last bit after the sampling edge (core_last_bit) | 94.7 ns | 136.9 ns | 72.5 ns | at most 250 ns |
+| First strobe after the sampling edge | 3.98 ns | 5.49 ns | 3.39 ns | |
 | Unit delay d (u1 to u2) | 0.600 ns | 0.835 ns | 0.462 ns | |
-| Narrowest pulse leaving u10, over d | 3.01 | 3.16 | 2.81 | |
-| Core's energy from vdd over the conversion | 33.1 pJ | 30.2 pJ | 41.0 pJ | |
-| CPU time of one run | 82 s | 96 s | 73 s | |
+| Narrowest pulse leaving u10, over d | 3.02 | 3.17 | 2.81 | |
+| Core's energy from vdd over the conversion | 32.9 pJ | 30.1 pJ | 41.0 pJ | |
 
-These figures are from `signoff sim signoff/sar_core.toml core_convert`, one corner at a time, on
-commit 4fd9c5a, whose layout equals that of f4aa402. Before the pair nets were drawn alike (layout
-of commit acd6d92) the last bit came at 91.6, 131.8 and 69.9 ns and the core took 32.9, 29.4 and
-40.7 pJ. The comparator's own nodes now carry 0.9 to 1.7 fF more wiring each, on tracks of equal
-length.
+These figures are from the CI run of commit 5b9687b. Before the pair nets were drawn alike
+(layout of commit acd6d92, `signoff sim` one corner at a time) the last bit came at 91.6, 131.8
+and 69.9 ns. The comparator's own nodes now carry 0.9 to 1.7 fF more wiring each, on tracks of
+equal length, and the first strobe waits about 0.9 ns longer at tt for the trim plates to settle
+(doc/notes/comparator-trim-before-first-strobe.md).
 
-The whole converter on the extracted core, from convert_main, was not run again on this layout.
-Its figures are from the layout of commit acd6d92:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Codes of -1.05, -0.35, +0.25 and +0.95 V | 46, 357, 624, 935 | 47, 357, 623, 934 | 45, 357, 625, 937 |
-| Code error (main_tt, main_corners) | 0.138 LSB | 0.296 LSB | 0.183 LSB |
-| Last bit after the sampling edge | 85.5 ns | 118.3 ns | 66.8 ns |
-| Unit delay d | 0.600 ns | 0.834 ns | 0.463 ns |
-| Narrowest pulse leaving u10, over d | 3.00 | 3.20 | 2.80 |
-| Cmp hold after clkr, capture delay, hold margin | 3.34, 0.73, 2.61 ns | 4.72, 1.04, 3.68 ns | 2.56, 0.60, 1.97 ns |
-| ngspice time per conversion (one thread, shared cores) | 103 s | 123 s | 69 s |
-
-The convert_main figures come from `signoff sim signoff/sar_adc.toml convert_main`, one corner at a
-time, on the layout of commit acd6d92. The blocks were first sized for the schematic's wire
-estimates, and on the drawn core d was 0.94 ns at tt and the last bit 127 ns in convert_main. They
-are now sized for the extracted wiring (doc/notes/sar_core-layout-parasitics.md), so d is again at
-least the schematic's 0.581, 0.797 and 0.442 ns, which the DAC's settling was checked with. The
-last bit is still 25 to 30% later than the schematic's 67.6, 92.6 and 52.8 ns, mostly in the
-comparator's decision and in the path from the last unit through the busy OR to clkc. The drawn
-wiring also costs power. `signoff sim signoff/sar_adc.toml model_agree --corner tt` on the same
-commit gives 93.6 uW (81.9 uW from vdd and 11.7 uW from vref) against the specification's 65 uW and
-the schematic's 55.8 uW, so the power row now misses and stands in signoff/pending.
+The blocks were first sized for the schematic's wire estimates, and on the drawn core d was
+0.94 ns at tt and the last bit 127 ns in convert_main. They are now sized for the extracted
+wiring (doc/notes/sar_core-layout-parasitics.md), so d is again at least the schematic's 0.581,
+0.797 and 0.442 ns, which the DAC's settling was checked with. The whole converter's figures on
+the extracted core are those of the results above. The last bit is still about 30% later than
+the schematic's 67.6, 92.6 and 52.8 ns, mostly in the comparator's decision, in the path from
+the last unit through the busy OR to clkc, and in the later first strobe. The drawn wiring also
+costs power: 99.1 uW at tt against the specification's 65 uW and the schematic's 55.8 uW, so the
+power row misses and stands in signoff/pending.
 
 core_convert reads the core's own supply current from 1 ns before the sampling edge to the end of
-its one conversion (vref adds 0.08 pJ). At tt the 33.1 pJ would be 66 uW at 2 MS/s. On the layout
+its one conversion (vref adds 0.08 pJ). At tt the 32.9 pJ would be 66 uW at 2 MS/s. On the layout
 before the pair nets were drawn alike (`signoff run signoff/sar_core.toml -j 2` on commit 261f92c,
 32.9 pJ), about 19 pJ of it was wiring that the loop's nets charge about ten times a conversion:
 the taps, the latch and its clear, clkr, busy, clkc, outp and the comparator's own nodes. A
