@@ -75,8 +75,9 @@ may give the latch's own mismatch more weight at the input. This is open.
 The comparator's offset is also read at the lower common modes of later decisions, to 0.5 mV.
 Over the 20 samples of each corner it stays within -1.6 to +5.2 mV at tt, -1.0 to +2.6 mV at
 ss_cold and -3.2 to +6.3 mV at ff_hot, against at most 2.6 mV in the schematic's run. The
-samples with the largest offsets before trim move most, as the trim-extremes plants do. The
-model will take one offset per decision from these figures.
+shift from the offset at 0.6 V to the one at 0.01 V follows the offset before trim at tt and
+ff_hot (correlation 0.93 over the 20 samples), as in the trim-extremes plants, and not at ss_cold
+(-0.01). The model will take one offset per decision from these figures.
 
 Figures that the benches print for the design review's findings, from the same run:
 
@@ -92,7 +93,7 @@ Figures that the benches print for the design review's findings, from the same r
 In the schematic's CI run (commit 65e8b86) d was 0.581, 0.797 and 0.442 ns and the last bit 67.6,
 92.6 and 52.8 ns.
 
-At decision 2, `make decision2` (run at tt on commit d8da770, with the comparator as it is now)
+At decision 2, `make decision2` (run at tt on commit d8da770, on the schematic of that commit)
 bracketed the threshold to within 0.3 uV at 0.5777255 V. Exactly one of dp7 and dn7 was set
 (dn7), and the code was 767, on the transition between 767 and 768.
 
