@@ -66,11 +66,14 @@ in the schematic's CI run (commit 65e8b86), because the core's drawn wiring is c
 times a conversion. The core layout section below has the breakdown.
 
 The offset sigma before trim is about twice the schematic's 3.89, 4.67 and 3.66 mV. The trim
-range still covers every sample (codes 3 to 22). We have not found the cause. The extracted input
-pair is twelve fingers of 3 um, and a deck of one 36 um device against twelve 3 um fingers with
-the kit's mismatch gave the same spread over ten seeds, so the split alone does not explain it.
-The integrating and latch nodes carry 14 fF of wiring against 1 to 2 fF in the schematic, which
-may give the latch's own mismatch more weight at the input. This is open.
+range still covers every sample (codes 3 to 22). We have not found the cause. We ran comp_trim's
+script by hand at tt on the same 20 seeds with the extracted netlist of that run stripped of its
+1,677 wiring capacitors, and the sigma was 6.1 mV, so part of the rise comes with the extracted
+devices and part with the wiring. The extracted input pair is twelve fingers of 3 um, but a deck
+of one 36 um device against twelve 3 um fingers with the kit's mismatch gave the same spread over
+ten seeds, so the split of the pair alone does not explain it. The integrating and latch nodes
+carry 14 fF of wiring against 1 to 2 fF in the schematic, which may give the latch's own mismatch
+more weight at the input. This is open.
 
 The comparator's offset is also read at the lower common modes of later decisions, to 0.5 mV.
 Over the 20 samples of each corner it stays within -1.6 to +5.2 mV at tt, -1.0 to +2.6 mV at
