@@ -190,3 +190,46 @@ None of them is near its limit.
 dac_settle also carries the guard, at reltol 1e-4. Run together at tt on commits 01bb9bb and
 3a72e9e, it gave codes 669 and 357 both times and residual_lsb 0.105 and 0.104, with every strobe's
 residual within 0.003 LSB.
+
+## trtol 14 with the present guard
+
+One setting of the last section had run on convert_dc at ss_cold alone: trtol 14 with the guard
+as it is (2.5 GHz, gate switched at vdd/2 over whole strobes). We tried it on the extracted core,
+with `.option trtol=14` added to the decks that the benches build with the guard (the converter
+decks and the trim search) and to convert_main. pulse_u10, whose guard has a gate of its own, was
+left as it was. Every code of convert_dc, convert_main and dac_settle at tt, ss_cold and ff_hot was
+to match the CI run of commit 5b9687b, convert_dc first, and only then would the guard have been
+switched off once the comparator had decided.
+
+Rows marked trtol 14 are `signoff sim` at one corner on the files of commit 0a942c8 with that
+option added, a change that was not committed. Rows marked trtol 7 and 0a942c8 are the same
+command on that commit as it is, whose decks are those of 5b9687b.
+
+| Bench, corner | Settings | Codes, trim | CPU per conversion | Run |
+|---|---|---|---|---|
+| convert_dc tt | trtol 7 | 13 133 247 373 512 675 840 1013, code 16 | 75.5 s, trim search 35.9 s | CI run of 5b9687b |
+| convert_dc tt | trtol 14 | the same, code 16, same offsets | 50.5 s, trim search 28.7 s | 0a942c8 with trtol 14 |
+| convert_dc ss_cold | trtol 7 | 14 134 248 373 512 675 839 1012, code 16 | 87.2 s, trim search 38.6 s | CI run of 5b9687b |
+| convert_dc ss_cold | trtol 7 | the same | 58.6 s, trim search 37.4 s | 0a942c8 |
+| convert_dc ss_cold | trtol 14 | 14 134 248 374 512 675 839 1012, code 16 | 57.5 s, trim search 31.9 s | 0a942c8 with trtol 14 |
+| convert_dc ss_cold, first four conversions | reltol 1e-4, trtol 1 | 14 134 248 373 | 145 s | deck of the row above, in /tmp |
+| convert_dc ff_hot | trtol 14 | stopped after the trim search, code 15, same offsets | trim search 26.5 s (31.2 s in CI) | 0a942c8 with trtol 14 |
+| convert_main ss_cold, together | trtol 7 | 45 356 622 932 | 69.4 s, 55,840 Newton iterations | 0a942c8 |
+| convert_main ss_cold, together | trtol 14 | the same | 53.1 s, 44,420 Newton iterations | 0a942c8 with trtol 14 |
+
+Conversion 4 of convert_dc at ss_cold (-0.31 V) gave 374 where the CI run, the same deck here and
+the tighter reference all gave 373, so trtol 14 loses that decision and stays out. Its ninth
+decision flipped. At that strobe the top plates differed by 1.08 mV in all four runs, to within
+10 µV, so the comparator itself decided the other way on the same input. This fits the scaling
+in "A cheaper guard, tried and not taken". At trtol 14 a 2.5 GHz guard allows the step that
+1.77 GHz allowed at trtol 7, and at trtol 7 the comparator alone resolved ±0.25 mV at every
+corner at 2 GHz but not at 1.5 GHz. code_error_lsb read 0.502 against 0.539, and last_bit_ns
+123.42 against 122.93.
+
+The runs stopped at that code. So the guard that switches off once the comparator has decided
+was not tried, dac_settle and comp_trim were not run at trtol 14, and convert_main ran at ss_cold
+alone, beside the deck as it is, for its iteration count. There trtol 14 kept the codes and saved
+20% of the Newton iterations and 23% of the CPU. The two convert_dc runs at ss_cold did not run
+at the same time (the trtol 14 run beside the one at tt, the trtol 7 run beside the tighter
+reference a quarter hour later), so their CPU figures are no comparison, and the CI run's figures
+came from another time and load.
