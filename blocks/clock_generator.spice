@@ -106,25 +106,16 @@ xclkrp clkr setup3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 xclkrn clkr setup3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * one-shot
-* The pulse ends when its rising edge has passed u1 and one more unit copy, so w tracks 2 d at
-* every corner with one copy a decision. The copy carries a next unit's gates, as u10 does.
-* It takes u1 from u1's tap, which already runs along the channel, because a unit's output
-* has no port of its own.
-xshotinp shot_in u1_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, p at twice n
-xshotinn shot_in u1_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshot shot_in vss shot shot_tap vdd vss delay_unit
-xshotloadn vss shot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gates of a next unit, as on u10
-xshotloadp vdd shot vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* shot_b = not(clkr and (shot or shot_late))
-* The OAI holds the one-shot ended until clkr falls, because shot falls again 2 d after pulse,
-* which can come before the latch clear has brought clkr down.
-xshotbp1 shot_b clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ OAI21, minimum
-xshotbp2 shot_b shot shot_b_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xshotbp3 shot_b_p shot_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xshotbn1 shot_b clkr shot_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshotbn2 shot_b_n shot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshotbn3 shot_b_n shot_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The width comes from two copies of the delay unit, so w tracks 2 d at every corner. The
+* second copy drives the NAND's light input, so it carries a next unit's gates as well.
+xshot1 clkr vss shot1 shot1_tap vdd vss delay_unit
+xshot2 shot1 vss shot2 shot2_tap vdd vss delay_unit
+xshot2loadn vss shot2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gates of a next unit, as on u10
+xshot2loadp vdd shot2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshotbp1 shot_b shot2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND2, minimum
+xshotbp2 shot_b clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshotbn1 shot_b shot2 shot_b_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshotbn2 shot_b_n1 clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpulsebp1 pulse_b shot_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND2, minimum
 xpulsebp2 pulse_b clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpulsebn1 pulse_b shot_b pulse_b_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
