@@ -107,6 +107,69 @@ Its wiring energy, estimated as above with the activity of the run on commit acd
 
 What the trial shows is that the loop's nets must not pass through a shared channel at all. A layout that cuts the wiring energy needs the OR, clkc and the latch inside the rows, next to the units and the comparator, with the taps, busy and clear_b on tracks of the slices themselves. Only then can the tap PMOS (0.84 um), the busy OR (0.84 um NANDs, 2.52 um NOR3 and busy driver), the clkc NOR, the clkr and pulse drivers and the comparator's output drivers go back toward the schematic's sizes.
 
+### Second attempt
+
+This attempt lies on a side branch (commits 5e5723b and 2b3f0b2), merged into the history without its changes. The design that CI runs keeps the sizes of commit 5b9687b until a full CI run has taken these ones.
+
+The second attempt kept the one-row floorplan and went after gate charge instead, with three kinds of change in the clock generator's netlist. The drivers and gates that had been raised for the first extracted wiring went back where the present wiring lets them. The delay unit lost its dummy OR gates, and its tap and dummy tap became minimum inverters. Each of these lightens a net that switches at every decision or at every pass of the pulse. The NMOS of the units went from L 0.48 to 0.53 so that d stays near 0.6 ns at tt.
+
+| Where | Before | After | Why it can go back |
+|---|---|---|---|
+| Busy OR NAND3 and NAND4 | 0.84 both kinds | 0.42 | they load the taps, and a slower end of a window only delays the next strobe |
+| Busy OR NOR3 | PMOS 2.52, NMOS 0.84 | 1.26, 0.42 | it drives the busy inverter alone |
+| Busy driver | 2.52/1.26 | 1.68/0.84 | busy carries 26 fF since the OR moved ahead of the chain, not the 56 fF it was sized for |
+| clkc NOR3 | PMOS 2.52, NMOS 0.84 | 1.26, 0.42 | it drives clkc_b alone |
+| Set detect NAND3 NMOS, cpb and cnb NMOS | 0.84 | 0.42 | the loads are the latch, the cmp driver, valid and 14 fF of wire |
+| valid PMOS | 1.68 | 0.84 | valid carries 16 fF, and a later clkr only adds setup time |
+| pulse driver | 1.68/0.84 | 0.84/0.42 | both edges of pulse slow alike into its 16 fF, so its width holds |
+| clkr driver | 2.52/1.26 | 1.68/0.84 | 40 fF of flops and 13 fF of wire |
+| clkc driver | 1.68/0.84 | 0.84/0.42 | the comparator's clock inverter is minimum, beside 20 fF of wire |
+| Unit tap, dummy tap and pulse tap | PMOS 0.84 | 0.42 | the tap's rise into its wire only ends a window |
+| Unit dummy OR gates | 0.84 both kinds | removed | the dummy tap alone keeps both stages alike |
+| Unit NMOS, the one-shot's and u10's load | L 0.48 | L 0.53 | d back at 0.6 ns after the lighter loads |
+
+The wire loads in the last column are those extracted on commit 2b3f0b2 (`signoff run signoff/sar_core.toml --only pex`), where the taps carry 12.5 to 30 fF.
+
+The changes are commits 5e5723b (all rows but the clkr and clkc drivers) and 2b3f0b2 (those two). The figures before are those of the CI run of commit 5b9687b. Our own run of `signoff sim signoff/sar_core.toml core_convert --corner tt` on commit 0a942c8 gave the same tt figures and a first strobe of 3.98 ns. The figures after are from `signoff sim signoff/sar_core.toml core_convert --corner C`, `signoff sim signoff/sar_adc.toml convert_main --corner tt` and `signoff sim signoff/sar_adc.toml model_agree --corner tt`, one corner at a time on each commit.
+
+| core_convert | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Core's energy from vdd, before, 5e5723b, 2b3f0b2 (pJ) | 32.9, 30.69, 30.54 | 30.1, 28.40, 28.30 | 41.0, 37.45, 37.20 |
+| Last bit, before, 5e5723b, 2b3f0b2 (ns) | 94.7, 102.27, 103.52 | 136.9, 148.32, 150.40 | 72.5, 78.02, 78.89 |
+| d, before, 5e5723b, 2b3f0b2 (ns) | 0.600, 0.593, 0.593 | 0.835, 0.816, 0.816 | 0.462, 0.462, 0.462 |
+| Pulse leaving u10 over d, before, 5e5723b, 2b3f0b2 | 3.02, 2.79, 2.81 | 3.17, 2.96, 3.03 | 2.81, 2.59, 2.62 |
+| First strobe, 5e5723b, 2b3f0b2 (ns) | 4.01, 4.05 | 5.56, 5.71 | 3.41, 3.43 |
+
+| Whole converter at tt | Before | 5e5723b | 2b3f0b2 |
+|---|---|---|---|
+| convert_main codes | 44, 355, 622, 933 | 44, 355, 622, 933 | 44, 355, 622, 933 |
+| convert_main hold margin (ns) | 2.63 | 2.81 | 2.82 |
+| convert_main pulse leaving u10 over d | 3.00 | 2.77 | 2.81 |
+| model_agree power_uw (from vdd, from vref) | 99.1 (84.5, 14.6) | 94.81 (80.20, 14.62) | 94.54 (79.92, 14.62) |
+
+On both commits `signoff run signoff/sar_core.toml --only drc,lvs,pex,faults` finds both DRC decks clean and 453 devices and 24 ports matched in LVS (24 devices fewer, the units' dummy OR gates), and LVS still catches input_pair_halves_crossed. The core is 456 um by 66 um (28,459 um2 on 5e5723b and 28,450 um2 on 2b3f0b2, against 28,324 um2), and 1,422 and 1,419 fF of wiring are extracted, against 1,433 fF.
+
+So the core now takes 2.4 pJ less a conversion at tt (7%), and the whole converter 4.6 uW less in model_agree. That is far from the 29.5 uW by which the power row still misses the specification's 65 uW. The price is time. The last bit comes 9 ns later at tt, 13 ns later at ss_cold and 6 ns later at ff_hot, because each window ends on slower taps and a slower OR, and the latch and clkc are slower too. The pulse leaving u10 is narrower against d, 2.62 d at ff_hot, so there is little room left for lighter units. Most of the sizes that the two-row trial wanted to bring back could thus go back on the present floorplan, and what they bought is small. convert_main at ss_cold and ff_hot, the other model_agree quarters and the pulse over mismatch samples were not run on these commits.
+
+#### Trials not kept
+
+The one-shot's second delay was taken from u1 in commit d42b9f2, reverted in commit b4275ac. The pulse then ended when its rising edge had passed u1 and one unit copy, so one copy switched at each decision instead of two. The copy's input came from u1's tap through an inverter, because the layout script draws a unit's output only on the edge track to the next unit. The NAND that ended the one-shot became an OAI21 that also holds on shot_late, because the copy falls again 2 d after the pulse does, which can come before the latch clear has brought clkr down, and a NAND alone would then start a second pulse. It was DRC clean, LVS matched and the fault was caught, but core_convert at tt gave 33.02 pJ against 32.93 pJ, a last bit of 101.88 ns against 94.7 ns and a pulse of 4.19 d leaving u10, since the tap, the inverter and the OAI now stand in the loop that sets the width. It saved nothing, so we dropped it.
+
+The other trials ran on uncommitted copies of the netlists, each with `signoff sim signoff/sar_core.toml core_convert --corner tt` on its own layout:
+
+| Trial | Energy (pJ) | Last bit (ns) | d (ns) | Pulse leaving u10 over d |
+|---|---|---|---|---|
+| Busy OR, clkc NOR3, latch and pulse driver as in commit 5e5723b, taps and unit lengths as before, dummy OR gates at 0.42 like the NANDs | 32.22 | 102.93 | 0.604 | 3.22 |
+| The same with the dummy OR gates at 0.84 | 31.81 | 100.32 | 0.587 | 2.92 |
+| The same without dummy OR gates | 31.39 | 101.62 | 0.605 | 2.84 |
+| Then no dummy tap either, unit NMOS at L 0.52 | 29.65 | 94.81 | 0.579 | 1.44 |
+| The same at L 0.56 | 30.01 | 96.54 | 0.599 | 1.46 |
+| Without dummy OR gates, taps at 0.42, unit NMOS at L 0.48 | 30.53 | 100.08 | 0.563 | 2.88 |
+| The same at L 0.52 | 30.47 | 102.05 | 0.592 | 2.79 |
+| Commit 5e5723b with the dummy tap's output tied off (its gates as a plain load on mid) | 30.17 | 101.79 | 0.604 | 2.41 |
+
+The dummy OR gates at 0.42 needed a fifth track in the unit, which grew from 13.8 to 15.5 um, so the core grew to 471 um, and that trial took 0.4 pJ more than the one with the dummy OR gates at 0.84. Without the dummy tap, mid is lighter than out, so the rising and the falling edge of the pulse no longer take the same time through a unit, and the pulse narrows along the chain to about 1.4 d. A dummy tap whose output does not switch loads mid less than the tap loads out, most likely because the gate-drain overlap of a switching inverter counts about twice, and that also narrowed the pulse below 2.5 d at tt. Both would save another 0.5 to 1.7 pJ, but they fail the pulse width that the design review asks for.
+
 ## Unequal pair nets
 
 ### What failed
