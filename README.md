@@ -63,7 +63,10 @@ and 86.7 dB and put 2.92, 2.85 and 2.98 V across its devices.
 
 Power misses on the extracted core. It is 84.5 uW from vdd and 14.6 uW from vref, against 55.8 uW
 in the schematic's CI run (commit 65e8b86), because the core's drawn wiring is charged about ten
-times a conversion. The core layout section below has the breakdown.
+times a conversion. The core layout section below has the breakdown. A second attempt on a side
+branch, with the clock generator's drivers and taps brought back to what the extracted loads
+allow, gave 94.5 uW at tt (`signoff sim` of model_agree on commit 2b3f0b2) and is described in
+doc/notes/sar_core-layout-parasitics.md. It is not in the design that CI ran.
 
 The offset sigma before trim is about twice the schematic's 3.89, 4.67 and 3.66 mV. The trim
 range still covers every sample (codes 3 to 22). We have not found the cause. We ran comp_trim's
