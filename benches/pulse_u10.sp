@@ -46,7 +46,7 @@ cdrdy drdy 0 10f
 .save v(vinpext) v(vinnext) v(clks) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(drdy)
 + v(xadc.done) v(xadc.xcore.clkc) v(xadc.xcore.xclk_u1) v(xadc.xcore.xclk_u2) v(xadc.xcore.xclk_u10)
 
-* step guard, as in convert_main
+* step guard over the whole conversion, from the sampling edge to done, at the 2.5 GHz of GUARD_HZ
 bguard 0 guard i = (v(clks) < {vdd/2}) * (v(xadc.done) < {vdd/2}) * 1m * sin(1.5708e+10 * time)
 cguard guard 0 1p
 rguard guard 0 100k

@@ -106,7 +106,7 @@ class ComparatorBench:
         if min(outp[-1], outn[-1]) > vdd / 2:
             raise MeasureError(f"input {vin * 1e3:.3f} mV, code {code}: both comparator outputs rose")
         decision = outp[-1] > outn[-1]
-        # the common mode while the preamplifier integrates, about 1 ns before an output rises
+        # the common mode while the preamplifier integrates, 1 ns before the outputs part by vdd/2
         strobe = time[-1] - 1e-9
         self.common_modes[mode] = 0.5 * (sample(time, rawfile.signal(waves, "topp"), strobe)[0]
                                          + sample(time, rawfile.signal(waves, "topn"), strobe)[0])

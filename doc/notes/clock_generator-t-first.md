@@ -11,3 +11,8 @@ In the first cut the slow pull-down was an NMOS of L 1.0 um into a 4 um by 4 um 
 ## Fix
 
 The NMOS is now L 1.5 um and the capacitor 5.6 um by 5.6 um (about 66 fF). T_first is now 2.47 ns at tt, 3.40 ns at ss_cold, 2.07 ns at ff_hot and 1.58 ns at ff 1.89 V -20 C.
+
+## Later: the trim plates before the first strobe
+
+On the extracted core the first strobe also has to wait for the comparator's trim plates, which move about 1.3 ns after the sampling edge fast and cold and ring for about 1 ns on their drawn wiring. The slow pull-down is now L 2.2 um (doc/notes/comparator-trim-before-first-strobe.md). In the CI run of commit 5b9687b, convert_main gives t_first of 3.98 ns at tt, 5.49 ns at ss_cold and 3.37 ns at ff_hot. The trim move and the first strobe still come from two separate delays, a long-L NMOS into a capacitor here and four long-channel inverters in the comparator, so the fix is margin, not tracking.
+
