@@ -63,7 +63,7 @@ The project's own rows in the same run:
 | Sampling SNDR, -1 dBFS at 0.94 of Nyquist through both switches onto the arrays (sampling_sndr) | at least 70 dB | 106.2 dB | 96.4 dB | 87.5 dB | sampling |
 | Model against transistors, points 5 to 8, 9 to 12 and 13 to 16 of the slow sine | at most 1 LSB | 1, 0 and 0 LSB | | | model_agree_1 to model_agree_3 |
 | SNDR on the nominal sample, the row that the model fault aims at (sndr_nominal) | at least 55 dB | 60.75 dB | 60.68 dB | 60.68 dB | model_sndr |
-| Largest voltage across two terminals of any device of either switch, from power-up, over-range input included (switch_voltage) | at most 1.95 V | 1.834 V | 1.761 V | 1.918 V | switch_stress |
+| Largest voltage across two terminals of any device of either switch, from power-up, over-range input included, clks from 50 ohm with 0.2 ns edges (switch_voltage) | at most 1.95 V | 1.834 V | 1.761 V | 1.918 V | switch_stress |
 | Held minus source at every sampling edge through both switches (switch_tracking) | at most 2.34 mV | 0.86 mV | 0.84 mV | 0.50 mV | switch_stress |
 
 The 70 dB is the sampling distortion that the SNDR budget allows. The switch sets its pgate
@@ -442,7 +442,8 @@ The plot is drawn by layout/plot_sar_core.py from the layout of this commit.
 | drdy | out | high while d0..d9 hold a new code, cleared when clks rises |
 
 The bootstrap capacitors charge while clks is low, so the first conversion after power-up is not
-valid. The trim code is found once per die by the ramp procedure in dsar/trim.py.
+valid. The trim code is found by the ramp procedure in dsar/trim.py, at the supply and temperature
+of use (datasheet, Application notes, Trim).
 
 ## Building and testing
 

@@ -54,7 +54,7 @@ CI run of commit 2d98fa2). A conversion at 2 MS/s has 250 ns of low phase to fin
 | vdd, vss | supply | 1.71 to 1.89 V supply and ground |
 | vref | supply | 1.2 V reference for the DAC, the dummy units and the trim capacitors |
 | vinp, vinn | analog in | differential input, common mode 0.6 V ± 30 mV |
-| clks | in | 2 MHz sample clock, 50% duty; high tracks, the falling edge samples |
+| clks | in | 2 MHz sample clock, 50% duty; high tracks, the falling edge samples; the over-range figure needs it driven from 50 ohm with 0.2 ns edges (see Over-range inputs) |
 | trim0..trim4 | in | static comparator offset trim, offset binary, 16 is the centre |
 | d0..d9 | out | offset-binary code, d9 is the MSB |
 | drdy | out | high while d0..d9 hold the last conversion's code |
@@ -124,21 +124,32 @@ because the comparator's offset after trim moves with the common mode of the lat
 
 ### Trim
 
-The comparator's offset is trimmed once per die by the code on trim0..trim4, which switches
-capacitors on the comparator's inputs at the sampling edge, so the shift is a capacitor ratio and
-holds at every corner and common mode. Code 16 is the centre. With the code at 16, apply a slow
-differential ramp around 0 V (or bisect a DC input) and find the input at which the MSB flips.
-That input is the offset before trim. The code is then 16 minus the offset over the step, rounded.
-Check the offset at that code and move one code while it is more than half a step from zero.
-dsar/trim.py does exactly this on the testbench, reading every threshold to 0.5 mV. Note that the
-trim centres the MSB's decision only. Later decisions see a lower common mode, where the offset
-after trim can be a few millivolts (the lower-common-mode row above), which shows as DNL.
+The comparator's offset is trimmed by the code on trim0..trim4, which switches capacitors on the
+comparator's inputs at the sampling edge. The shift is a capacitor ratio, but the offset that it
+cancels moves with supply and temperature, so the offset after trim in the table holds for a code
+found at the supply and temperature of use: comp_trim finds the code at each corner and measures
+the offset there. No run of this project holds one code while the supply and temperature move, and
+a code found at another supply or temperature can leave more offset than the table gives. Code 16
+is the centre. With the code at 16, apply a slow differential ramp around 0 V (or bisect a DC
+input) and find the input at which the MSB flips. That input is the offset before trim. The code is
+then 16 minus the offset over the step, rounded. Check the offset at that code and move one code
+while it is more than half a step from zero. dsar/trim.py does exactly this on the testbench,
+reading every threshold to 0.5 mV. Note that the trim centres the MSB's decision only. Later
+decisions see a lower common mode, where the offset after trim can be a few millivolts (the
+lower-common-mode row above), which shows as DNL.
 
 ### The first conversion after power-up
 
 The bootstrap capacitors charge while clks is low, so the first conversion after power-up is not
 valid. Every output of the register is defined after the first high phase of clks: d9..d0 and
 drdy are low until the first conversion ends.
+
+### Power sequence
+
+Apply vref only while vdd is up, and remove it before vdd. The PMOS devices of the comparator's
+eleven trim-plate drivers have their sources on vref and their n-well on vdd, so with vdd at 0 V
+vref forward-biases those source junctions, and the converter draws current from vref into the
+unpowered vdd rail. No bench of this project powers the converter with vdd off.
 
 ### Reading the code
 
@@ -151,6 +162,10 @@ takes 136.9 ns.
 
 ### Over-range inputs
 
-An input beyond full scale converts to code 0 or 1023. Inputs up to ±1.3 V differential put no
-more than 1.95 V across any two terminals of any device of the sampling switches (1.918 V at
-worst in switch_stress), so over-range does not stress the switches.
+An input beyond full scale converts to code 0 or 1023. With clks driven from 50 ohm with 0.2 ns
+edges, as switch_stress drives it, inputs up to ±1.3 V differential put no more than 1.95 V across
+any two terminals of any device of the sampling switches (1.918 V at worst, at ff_hot, in
+switch_stress). A kit clock buffer on clks does not hold this: each switch's 53 fF gate-kick
+capacitor, from its gate to clks, pushes the pin past the rails at every clks edge, and at ff_hot
+the switches' clock devices then see more than 1.95 V. No bench of this project drives clks from
+a cell.
