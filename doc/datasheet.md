@@ -54,7 +54,7 @@ CI run of commit 2d98fa2). A conversion at 2 MS/s has 250 ns of low phase to fin
 | vdd, vss | supply | 1.71 to 1.89 V supply and ground |
 | vref | supply | 1.2 V reference for the DAC, the dummy units and the trim capacitors |
 | vinp, vinn | analog in | differential input, common mode 0.6 V ± 30 mV |
-| clks | in | 2 MHz sample clock, 50% duty; high tracks, the falling edge samples; the over-range figure needs it driven from 50 ohm with 0.2 ns edges (see Over-range inputs) |
+| clks | in | 2 MHz sample clock, 50% duty; high tracks, the falling edge samples; the over-range figure holds with it driven from 50 ohm with 0.2 ns edges (see Over-range inputs) |
 | trim0..trim4 | in | static comparator offset trim, offset binary, 16 is the centre |
 | d0..d9 | out | offset-binary code, d9 is the MSB |
 | drdy | out | high while d0..d9 hold the last conversion's code |
