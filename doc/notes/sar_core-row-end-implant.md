@@ -1,0 +1,15 @@
+# Core layout: the vss rail's tap not enclosed by psdm at the two ends of the row
+
+## What failed
+
+The drawn core of commit c05380c broke the SKY130 implant enclosure rule psd.5a (min. enclosure of diffusion or tap by psdm, 0.125 um) in two places, (0, 0.24) and (458.59, 0.24) in sar_core's own um: the left and right ends of the vss rail's tap. tests/implant_enclosure.drc, run on the layout that layout/sar_core.py of c05380c draws, gives exactly these two psd.5a items, the tap's edges at x = 0 and x = 458.59 from y = 0 to 0.48. signoff's DRC passed that layout: the kit's KLayout deck (sky130A_mr.drc) holds no implant enclosure rule, and Magic's rules reported none.
+
+## Cause
+
+Each slice draws the vss rail's tap and its psdm from its left side to its right side, so that the two run on from slice to slice. Inside the row that is legal, since the next slice's psdm continues the enclosure. At the row's two ends the tap and the psdm end on the same line, the cell's side, and the psdm encloses the tap by nothing there.
+
+## Fix
+
+The first and the last slice of the row are drawn knowing that they are the row's ends (layout/sar_core.py, Slice.draw, argument ends): at those sides the tap, and with it the first or last row of licons, stops 0.13 um short of the cell's side (ROW_END), while the psdm still ends on the side, so the psdm encloses the tap by 0.13 um and nothing is drawn outside the cell. The li and met1 of the rail still reach the sides. No device moved: `signoff run signoff/sar_core.toml --only drawn` on the layout of the fix gives no DRC violation, 453 devices and 24 ports matched by LVS, 28,609 um2 and 1,373 fF of wiring, as before.
+
+tests/test_layout.py runs tests/implant_enclosure.drc on the core (no violation) and on a copy drawn with tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the tap to the cell's sides at both row ends; the check must find exactly the two row ends there.
