@@ -362,13 +362,15 @@ the extracted core in every whole-converter row.
 | Wiring capacitance extracted | 1,373 fF |
 | Planted fault input_pair_halves_crossed | caught by LVS |
 
-The check figures are from the CI run of commit 774ffb2.
+The check figures are from `signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults` on a
+clean clone of commit 364b064, which gave the same figures as the CI run of commit 774ffb2.
 
 The kit's KLayout deck holds no rule on the implant enclosure of diffusion and tap (nsd.5a and
 psd.5a in the SKY130 periphery rules, 0.125 um), so the project checks them itself:
-tests/test_layout.py runs tests/implant_enclosure.drc on the core, where it finds no violation,
-and on a copy drawn with tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the
-vss rail's tap to the cell's sides at both ends of the row, where it must find those two ends.
+tests/test_layout.py runs tests/implant_enclosure.drc on the core, where it finds no violation
+(pytest on a clean clone of commit 364b064), and on a copy drawn with
+tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the vss rail's tap to the
+cell's sides at both ends of the row, where it must find those two ends.
 
 On the extracted core inp and inn carry 40.2 fF each, intp and intn 14.3 and 14.6 fF, latp and latn
 14.0 and 13.9 fF, and outp and outn 20.3 and 21.6 fF. Before, inp carried 47.4 fF against 42.7 fF
