@@ -31,7 +31,8 @@ CHANNEL_PITCH = 1.0   # top channel, twice the slices' spacing, since long track
 BAR_PITCH = 0.46
 RAIL = 0.48
 TOP_INSET = 1.0       # the vdd rail's taps end this far from a slice's sides
-ROW_END = 0.13        # the vss rail's tap ends this far inside the row's two ends, where psdm must enclose it by 0.125
+VSS_TAP_INSET = 0.135 # the vss rail's tap ends this far from a slice's sides: its psdm encloses it by 0.125 and
+                      # the taps of two slices side by side stay the 0.27 apart that diffusion and tap need
 DIFF_FROM_RAIL = 1.4  # rail edge to the diffusion of a device, room for its lower gate pad
 FINGER_MAX = {"n": 1.0, "p": 1.5, "pair_input": 3.0, "pair_latch": 1.5}
 
@@ -497,8 +498,7 @@ class Slice:
         self.n_height = max([t.height for t in tiles if t.kind == "n"], default=0) + DIFF_FROM_RAIL
         self.p_height = max([t.height for t in tiles if t.kind == "p"], default=0) + DIFF_FROM_RAIL
 
-    def draw(self, library, n_height, ends=(False, False)):
-        """ends: whether the slice's left and right sides are the ends of the row."""
+    def draw(self, library, n_height):
         p_height = self.p_height
         cell = library.new_cell(self.name)
         width = self.width
@@ -532,18 +532,15 @@ class Slice:
         # rails, taps, implants and well
         # The vss rail runs through every slice. Slices differ in height, so the vdd rail, its
         # taps, implants and well stop short of the sides and each slice exports vdd instead.
-        # Between slices the vss rail's tap and its psdm run on into the next slice; at the row's
-        # two ends the tap stops short, so that the psdm, which ends at the slice's side, encloses it.
-        for pen, well, tap_implant, device_implant, height, inset in (
-                (bottom_pen, False, "psdm", "nsdm", n_height, 0.0),
-                (top_pen, True, "nsdm", "psdm", p_height, TOP_INSET)):
-            tap_left = ROW_END if ends[0] and not well else inset
-            tap_right = width - (ROW_END if ends[1] and not well else inset)
-            pen.box("tap", tap_left, 0, tap_right, RAIL)
+        # Each rail's tap stops short of the sides too, so that the slice's own implant encloses it.
+        for pen, well, tap_implant, device_implant, height, inset, tap_inset in (
+                (bottom_pen, False, "psdm", "nsdm", n_height, 0.0, VSS_TAP_INSET),
+                (top_pen, True, "nsdm", "psdm", p_height, TOP_INSET, TOP_INSET)):
+            pen.box("tap", tap_inset, 0, width - tap_inset, RAIL)
             pen.box("li", inset, 0, width - inset, RAIL)
             pen.box("met1", inset, 0, width - inset, RAIL)
-            x = tap_left + 0.25
-            while x + 0.25 < tap_right:
+            x = tap_inset + 0.25
+            while x + 0.25 < width - tap_inset:
                 pen.box("licon", x, 0.155, x + 0.17, 0.325)
                 pen.box("mcon", x, 0.155, x + 0.17, 0.325)
                 x += 0.5
@@ -982,10 +979,7 @@ def main():
     heights = {}
     for piece in distinct:
         heights[group_of[id(piece)]] = max(heights.get(group_of[id(piece)], 0), piece.n_height)
-    first, last = slices[0][0], slices[-1][0]
-    if sum(s is first for s, _ in slices) > 1 or sum(s is last for s, _ in slices) > 1:
-        sys.exit("a slice at an end of the row is used again, but is drawn as the row's end")
-    cells = {id(s): s.draw(library, heights[group_of[id(s)]], (s is first, s is last)) for s in distinct}
+    cells = {id(s): s.draw(library, heights[group_of[id(s)]]) for s in distinct}
     height = max(s.top for s in distinct)
     tracks = max(s.tracks for s in distinct)
 

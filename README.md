@@ -325,8 +325,9 @@ or finger count in the comparator's netlist moves the layout with it.
 
 Each block is drawn as a slice: NMOS along the vss rail at the bottom, PMOS in an n-well under the
 vdd rail at the top, and met3 tracks over both, which met2 stubs from the devices reach. The vss
-rail's tap and its psdm run from slice to slice; at the two ends of the row the tap stops 0.13 um
-short of the cell's side, where the psdm ends, so that the psdm encloses it by 0.13 um.
+rail's psdm, li and met1 run from slice to slice, but its tap stops 0.135 um short of each slice's
+sides, so that the slice's own psdm encloses it and the taps of two slices side by side stay
+0.27 um apart.
 Transistors in series or in parallel share a diffusion, and a net that only joins two of them gets
 no contact. A net that leaves its slice climbs to the top edge in a free column within its own
 reach, and two pins of one net less than 0.14 um apart share a stub. The slices stand in one row,
@@ -369,8 +370,9 @@ The kit's KLayout deck holds no rule on the implant enclosure of diffusion and t
 psd.5a in the SKY130 periphery rules, 0.125 um), so the project checks them itself:
 tests/test_layout.py runs tests/implant_enclosure.drc on the core, where it finds no violation
 (pytest on a clean clone of commit 364b064), and on a copy drawn with
-tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the vss rail's tap to the
-cell's sides at both ends of the row, where it must find those two ends.
+tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the vss rail's tap to each
+slice's sides, which leaves it unenclosed at the two ends of the row; there it must find those two
+ends.
 
 On the extracted core inp and inn carry 40.2 fF each, intp and intn 14.3 and 14.6 fF, latp and latn
 14.0 and 13.9 fF, and outp and outn 20.3 and 21.6 fF. Before, inp carried 47.4 fF against 42.7 fF
