@@ -364,12 +364,12 @@ the extracted core in every whole-converter row.
 | Planted fault input_pair_halves_crossed | caught by LVS |
 
 The check figures are from `signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults` on a
-clean clone of commit 364b064, which gave the same figures as the CI run of commit 774ffb2.
+clean clone of commit ea416e5, which gave the same figures as the CI run of commit 774ffb2.
 
 The kit's KLayout deck holds no rule on the implant enclosure of diffusion and tap (nsd.5a and
 psd.5a in the SKY130 periphery rules, 0.125 um), so the project checks them itself:
 tests/test_layout.py runs tests/implant_enclosure.drc on the core, where it finds no violation
-(pytest on a clean clone of commit 364b064), and on a copy drawn with
+(pytest on a clean clone of commit ea416e5), and on a copy drawn with
 tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the vss rail's tap to each
 slice's sides, which leaves it unenclosed at the two ends of the row; there it must find those two
 ends.

@@ -10,6 +10,6 @@ Each slice draws the vss rail's tap and its psdm from its left side to its right
 
 ## Fix
 
-Each slice's vss tap, and with it its row of licons, now stops VSS_TAP_INSET = 0.135 um short of the slice's sides (layout/sar_core.py, Slice.draw), as the vdd rail's taps already stopped short of theirs. The slice's own psdm, which still reaches its sides, encloses the tap by 0.135 um, so every slice meets the rule alone and nothing is drawn outside the cell; the taps of two slices side by side stay 0.27 um apart, the least spacing of diffusion and tap. The psdm, li and met1 of the rail still run from slice to slice, and no device moved: `signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults` on a clean clone of commit 364b064 gives no DRC violation, 453 devices and 24 ports matched by LVS, 28,609 um2 and 1,373 fF of wiring, as before.
+Each slice's vss tap, and with it its row of licons, now stops VSS_TAP_INSET = 0.135 um short of the slice's sides (layout/sar_core.py, Slice.draw), as the vdd rail's taps already stopped short of theirs. The slice's own psdm, which still reaches its sides, encloses the tap by 0.135 um, so every slice meets the rule alone and nothing is drawn outside the cell; the taps of two slices side by side stay 0.27 um apart, the least spacing of diffusion and tap. The psdm, li and met1 of the rail still run from slice to slice, and no device moved: `signoff run signoff/sar_core.toml --only lock,drc,lvs,pex,faults` on a clean clone of commit ea416e5 gives no DRC violation, 453 devices and 24 ports matched by LVS, 28,609 um2 and 1,373 fF of wiring, as before.
 
 tests/test_layout.py runs tests/implant_enclosure.drc on the core (no violation) and on a copy drawn with tests/cases/row_end_tap_at_edge.patch, a deliberate test bug that runs the vss tap to each slice's sides; the check must find exactly the two ends of the row there.
